@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer test loop clean
+.PHONY: all sequencer test loop crossings clean
 
 all: sequencer
 
@@ -26,9 +26,16 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 test: sequencer
 	python3 -m pytest -q tests
 
-# the main job: the whole transistor loop at the typical corner
+# the main job: the whole transistor loop at the typical corner, with its progress from the bench's log
+LOOP_LOG := build/signoff/lecmono.sim.loop_dc/spec/loop_dc/tt/command.log
 loop: sequencer
-	signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0
+	@signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0 > $(BUILD)/loop.out 2>&1 & pid=$$!; \
+	tail -F -q --pid=$$pid $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop_dc:'; \
+	wait $$pid; status=$$?; cat $(BUILD)/loop.out; exit $$status
+
+# each block's shortest bench at the crossings the corners leave out, outside CI
+crossings: sequencer
+	python3 benches/crossings.py
 
 clean:
 	rm -rf $(BUILD)

@@ -33,7 +33,7 @@ cready ready 0 20f
 cwinout winout 0 1p
 
 .control
-save i(vsupply) i(vrefhigh) i(vreflow) i(vcommon) v(vdd) v(ready) v(xdut.window)
+save i(vsupply) i(vrefhigh) i(vreflow) i(vcommon) i(vinplus) i(vinminus) v(vdd) v(ready) v(xdut.window)
 tran 5n 120u 0 5n
 meas tran supply find v(vdd) at=20u
 let half = supply/2
@@ -55,4 +55,9 @@ print supply_na reference_na vcm_na
 * everything the macro draws in power-down, references and common mode included
 let pd_na = supply_na + reference_na + vcm_na
 print pd_na
+* The closed window holds the DAC resistors at vcm, so a full-scale input still drives each input.
+meas tran iinp_down avg i(vinplus) from=90u to=120u
+meas tran iinn_down avg i(vinminus) from=90u to=120u
+let input_down_ua = max(abs(iinp_down), abs(iinn_down))*1e6
+print input_down_ua
 .endc

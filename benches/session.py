@@ -43,18 +43,33 @@ class Session:
             raise SpiceError(f"ngspice: {bad[0]} (during: {'; '.join(commands)})")
         return "".join(lines)
 
-    def transient(self, step, stop, max_step):
-        """A transient; one that stalls with a too small time step is run once more with a longest step
-        three quarters as long, because the stall depends on where the steps fall at a switching edge."""
-        command = f"tran {step} {stop:.6e} 0 {{}}"
+    def transient(self, step, stop, max_step, parts=1, progress=None):
+        """A transient, run in parts so that progress can be reported after each; one that stalls with a
+        too small time step is run once more from the start with a longest step three quarters as long,
+        because the stall depends on where the steps fall at a switching edge."""
         try:
-            return self.run(command.format(max_step))
+            return self._transient(step, stop, max_step, parts, progress)
         except SpiceError as error:
             if "too small" not in str(error):
                 raise
         shorter = f"{_seconds(max_step) * 0.75:.4g}"
         self.log.write(f"* retried with a longest step of {shorter} s\n")
-        return self.run(command.format(shorter))
+        self.run("delete all")
+        return self._transient(step, stop, shorter, parts, progress)
+
+    def _transient(self, step, stop, max_step, parts, progress):
+        # A stop condition only pauses the run, so the time points are those of one whole transient.
+        if parts > 1:
+            self.run(f"stop when time > {stop / parts:.6e}")
+        printed = self.run(f"tran {step} {stop:.6e} 0 {max_step}")
+        for part in range(2, parts + 1):
+            if progress:
+                progress(part - 1, parts)
+            self.run("delete all")
+            if part < parts:
+                self.run(f"stop when time > {stop * part / parts:.6e}")
+            printed += self.run("resume")
+        return printed
 
     def value(self, expression):
         """One number that ngspice prints for an expression."""
