@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer test loop clean
+.PHONY: all sequencer layout pictures test loop clean
 
 all: sequencer
 
@@ -21,6 +21,18 @@ $(BUILD)/sequencer.spice: $(BUILD)/sequencer.json flow/to_spice.py
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+# drawn blocks; every KLayout run keeps the PCells' temporary files apart
+LAYOUT := dac
+
+layout: $(LAYOUT:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -b -r $< -rd output=$@
+
+pictures: layout
+	for cell in $(LAYOUT); do klayout -b -r layout/picture.py -rd cell=$$cell; done
 
 # the README's test command
 test: sequencer

@@ -43,9 +43,4 @@ xp2cp dac2p wt vcm vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.
 xn2cn dac2n wb vcm vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn2cp dac2n wt vcm vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* wire estimates to the integrators
-cw1p dac1p vss 20f
-cw1n dac1n vss 20f
-cw2p dac2p vss 20f
-cw2n dac2n vss 20f
 .ends dac
