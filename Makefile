@@ -23,7 +23,7 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -s sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
 # drawn blocks; every KLayout run keeps the PCells' temporary files apart
-LAYOUT := dac
+LAYOUT := dac trim_array
 
 layout: $(LAYOUT:%=$(BUILD)/gds/%.gds)
 

@@ -25,12 +25,6 @@ xs1 bot1 b1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xs2 bot2 b2 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs3 bot3 b3 vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* bottom-plate wires (estimate)
-cw0 bot0 vss 1f
-cw1 bot1 vss 2f
-cw2 bot2 vss 3f
-cw3 bot3 vss 5f
-
 * common-centroid dummies: the free slot of the 4 x 4 core and its ring of 20
 xd0 vss vss cap_cmim w=6.3u l=6.3u
 xd1 vss vss cap_cmim w=6.3u l=6.3u
