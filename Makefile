@@ -23,13 +23,15 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -s sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
 # drawn blocks; every KLayout run keeps the PCells' temporary files apart
-LAYOUT := dac trim_array
+LAYOUT := dac trim_array monostable
 
 layout: $(LAYOUT:%=$(BUILD)/gds/%.gds)
 
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
-	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -b -r $< -rd output=$@
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -b -r $< -rd output=$@ -rd trim=$(BUILD)/gds/trim_array.gds
+
+$(BUILD)/gds/monostable.gds: $(BUILD)/gds/trim_array.gds
 
 pictures: layout
 	for cell in $(LAYOUT); do klayout -b -r layout/picture.py -rd cell=$$cell; done

@@ -48,8 +48,6 @@ xdis ramp winb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xct1 ramp vss cap_cmim w=25u l=25u
 xct2 ramp vss cap_cmim w=22.1u l=22.1u
 xtrim ramp trim0 trim1 trim2 trim3 vss trim_array
-* ramp wire (estimate)
-cwr ramp vss 10f
 
 * threshold divider, 5/8 of vdd, 2 uA
 xdsw dtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -59,8 +57,6 @@ xrd2 vth vss vss rppd w=0.5u l=736.1u
 * Split 3:5 between vdd and vss, so a supply step moves vth by 5/8 of itself at once.
 xcf1 vdd vth cap_cmim w=44.7u l=44.7u
 xcf2 vth vss cap_cmim w=57.7u l=57.7u
-* vth wire (estimate)
-cwv vth vss 5f
 
 * comparator input stage, 36 uA a side
 * Sized for 100 ps at 1.08 V and 85 C. The stage starves between pulses, while the
@@ -80,9 +76,6 @@ xm6 o2 o1 vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26
 xm7 o2 nbias vss vss sg13_lv_nmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
 xco1p comp o2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xco1n comp o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* comparator wires (estimate)
-cwo1 o1 vss 3f
-cwo2 o2 vss 3f
 
 * power-down holds o2 high, so comp stays low
 xp1 o1 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
