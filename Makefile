@@ -4,9 +4,9 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer test loop crossings clean
+.PHONY: all sequencer layout pictures test loop crossings clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: $(BUILD)/sequencer.v $(BUILD)/sequencer.spice $(BUILD)/sequencer.vvp
 
@@ -21,6 +21,20 @@ $(BUILD)/sequencer.spice: $(BUILD)/sequencer.json flow/to_spice.py
 $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+
+# drawn blocks; every KLayout run keeps the PCells' temporary files apart
+LAYOUT := dac trim_array monostable
+
+layout: $(LAYOUT:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -b -r $< -rd output=$@ -rd trim=$(BUILD)/gds/trim_array.gds
+
+$(BUILD)/gds/monostable.gds: $(BUILD)/gds/trim_array.gds
+
+pictures: layout
+	for cell in $(LAYOUT); do klayout -b -r layout/picture.py -rd cell=$$cell; done
 
 # the README's test command
 test: sequencer
