@@ -48,7 +48,7 @@ loop: sequencer
 	wait $$pid; status=$$?; cat $(BUILD)/loop.out; exit $$status
 
 # each block's shortest bench at the crossings the corners leave out, outside CI
-crossings: sequencer
+crossings: sequencer layout
 	python3 benches/crossings.py
 
 clean:

@@ -9,12 +9,9 @@ MEASURED = 4
 UNTRIMMED = 8
 # the threshold filter settles within five periods of pd falling
 SETTLE = 6
-# trapezoidal integration: the code sweep takes a quarter less time than with gear, and its widths
-# agree with gear's within 0.01 %
-METHOD = "trap"
 
 
-def deck(header, netlist, method):
+def deck(header, netlist):
     lines = ["* pulse", f".include {header}", f".include {netlist}",
              "vsupply vdd 0 {vdd}",
              "vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)", "rpd pd_source pd 1k", "cpd pd 0 20f",
@@ -28,8 +25,7 @@ def deck(header, netlist, method):
              # next stages, as in the macro: the DAC's window buffer and the buffered test output
              "xload1 window_b window vdd 0 sg13g2_inv_1",
              "xwin1 window_tb window vdd 0 sg13g2_inv_1", "xwin2 winout window_tb vdd 0 sg13g2_inv_4",
-             "cwire window 0 20f", "cwinout winout 0 1p",
-             *([f".options method={method}"] if method else []), ".end"]
+             "cwire window 0 20f", "cwinout winout 0 1p", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -54,8 +50,7 @@ def widths_now(session, folder, name, vdd):
 def main():
     folder, header, netlist = signoff_files()
     vdd, temp = environment_corner()
-    strict = "--strict" in sys.argv[1:]
-    (folder / "pulse.cir").write_text(deck(header, netlist, None if strict else METHOD))
+    (folder / "pulse.cir").write_text(deck(header, netlist))
     session = Session(folder / "pulse.cir", folder / "pulse.log")
     try:
         # the production trim reads the buffered test output
