@@ -30,49 +30,8 @@ vqb qb 0 0
 vwindow window 0 0
 xdac vdd 0 q qb window vrefp vrefn vcm dac1p dac1n dac2p dac2n dac
 
-* The first integrator is rebuilt here so that the loop can be broken at the OTA inputs.
-.subckt rin1 a b vss
-xr1 a n1 vss rppd w=0.5u l=48.955u
-xr2 n1 n2 vss rppd w=0.5u l=48.955u
-xr3 n2 n3 vss rppd w=0.5u l=48.955u
-xr4 n3 n4 vss rppd w=0.5u l=48.955u
-xr5 n4 n5 vss rppd w=0.5u l=48.955u
-xr6 n5 n6 vss rppd w=0.5u l=48.955u
-xr7 n6 n7 vss rppd w=0.5u l=48.955u
-xr8 n7 n8 vss rppd w=0.5u l=48.955u
-xr9 n8 n9 vss rppd w=0.5u l=48.955u
-xr10 n9 n10 vss rppd w=0.5u l=48.955u
-xr11 n10 n11 vss rppd w=0.5u l=48.955u
-xr12 n11 n12 vss rppd w=0.5u l=48.955u
-xr13 n12 n13 vss rppd w=0.5u l=48.955u
-xr14 n13 n14 vss rppd w=0.5u l=48.955u
-xr15 n14 n15 vss rppd w=0.5u l=48.955u
-xr16 n15 b vss rppd w=0.5u l=48.955u
-.ends rin1
-.subckt rdac1 a b vss
-xr1 a n1 vss rppd w=0.5u l=48.955u
-xr2 n1 n2 vss rppd w=0.5u l=48.955u
-xr3 n2 b vss rppd w=0.5u l=48.955u
-.ends rdac1
-.subckt c1 top bottom
-xc1 top bottom cap_cmim w=63.72u l=63.72u
-xc2 top bottom cap_cmim w=63.72u l=63.72u
-xc3 top bottom cap_cmim w=63.72u l=63.72u
-xc4 top bottom cap_cmim w=63.72u l=63.72u
-.ends c1
-
-xrinp inp sump 0 rin1
-xrinn inn sumn 0 rin1
-xrdacp dac1p sump 0 rdac1
-xrdacn dac1n sumn 0 rdac1
-xcp sump outp c1
-xcn sumn outn c1
-xrstp1 sump rst outp 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstp2 sump rstb outp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstn1 sumn rst outn 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstn2 sumn rstb outn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwsp sump 0 5f
-cwsn sumn 0 5f
+* the first integrator's network, with the loop broken at the OTA inputs
+xnetwork inp inn dac1p dac1n sump sumn outp outn rst rstb vdd 0 integrator1_network
 
 * The open integrators have no DC point of their own, so large inductors hold one, across the caps here
 * and between the outputs of the other integrator. They are open from 0.1 Hz up.

@@ -34,32 +34,8 @@ vqb qb 0 0
 vwindow window 0 0
 xdac vdd 0 q qb window vrefp vrefn vcm dac1p dac1n dac2p dac2n dac
 
-* The second integrator is rebuilt here so that the loop can be broken at the OTA inputs.
-.subckt rin2 a b vss
-xr a b vss rppd w=0.5u l=984.37u
-.ends rin2
-.subckt rdac2 a b vss
-xr a b vss rppd w=0.5u l=565.89u
-.ends rdac2
-.subckt c2 top bottom
-xc1 top bottom cap_cmim w=46.5u l=46.5u
-xc2 top bottom cap_cmim w=46.5u l=46.5u
-xc3 top bottom cap_cmim w=46.5u l=46.5u
-xc4 top bottom cap_cmim w=46.5u l=46.5u
-.ends c2
-
-xrinp x1p sump 0 rin2
-xrinn x1n sumn 0 rin2
-xrdacp dac2p sump 0 rdac2
-xrdacn dac2n sumn 0 rdac2
-xcp sump outp c2
-xcn sumn outn c2
-xrstp1 sump rst outp 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstp2 sump rstb outp vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstn1 sumn rst outn 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrstn2 sumn rstb outn vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwsp sump 0 5f
-cwsn sumn 0 5f
+* the second integrator's network, with the loop broken at the OTA inputs
+xnetwork x1p x1n dac2p dac2n sump sumn outp outn rst rstb vdd 0 integrator2_network
 
 * The open integrators have no DC point of their own, so large inductors hold one, across the caps here
 * and between the outputs of the other integrator. They are open from 0.1 Hz up.
