@@ -88,3 +88,41 @@ def jitter(noise_parts, slope):
     if not slope > 0 or not len(noise_parts) or min(noise_parts) < 0:
         raise ValueError("jitter needs a rising slope and non-negative noise parts")
     return float(np.sqrt(np.sum(np.square(noise_parts))) / slope)
+
+
+def band_noise(frequency, density, low, high):
+    """In-band rms noise and its white and 1/f parts from a noise density in V/rtHz.
+
+    The rms is the integral of the density squared from low to high. The spectrum is fitted as
+    S(f) = W + K/f, weighted by 1/S so that every point counts alike, which gives
+    white = sqrt(W (high - low)) and flicker = sqrt(K ln(high/low)).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 4:
+        raise ValueError("a noise spectrum needs matching frequency and density arrays of four or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise ValueError("the noise spectrum holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("the noise spectrum's frequencies must be positive and increasing")
+    if np.any(density <= 0):
+        raise ValueError("a noise density must be positive")
+    if not 0 < low < high:
+        raise ValueError("the band needs 0 < low < high")
+    span = 1e-9 * high
+    if frequency[0] > low + span or frequency[-1] < high - span:
+        raise ValueError("the noise spectrum does not cover the band")
+
+    inside = (frequency > low) & (frequency < high)
+    edges = np.interp([low, high], frequency, density ** 2)
+    points = np.concatenate([[low], frequency[inside], [high]])
+    power = np.concatenate([[edges[0]], density[inside] ** 2, [edges[1]]])
+    rms = np.sqrt(np.sum(np.diff(points) * (power[1:] + power[:-1]) / 2))
+
+    design = np.column_stack([np.ones_like(points), 1 / points]) / power[:, None]
+    (white_power, flicker_power), *_ = np.linalg.lstsq(design, np.ones_like(points), rcond=None)
+    if white_power < 0 or flicker_power < 0:
+        raise ValueError("the spectrum does not fit W + K/f with both parts non-negative")
+    return {"rms": float(rms),
+            "white": float(np.sqrt(white_power * (high - low))),
+            "flicker": float(np.sqrt(flicker_power * np.log(high / low)))}

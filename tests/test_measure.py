@@ -112,3 +112,55 @@ def test_jitter_adds_in_quadrature():
     assert measure.jitter([40e-6, 30e-6], 0.5e6) == pytest.approx(100e-12)
     with pytest.raises(ValueError):
         measure.jitter([30e-6], -0.5e6)
+
+
+LOW_HZ = 7.8125
+HIGH_HZ = 2e3
+
+
+def synthetic_spectrum(white, flicker, points_per_decade=50):
+    frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), int(points_per_decade * 2.41) + 1)
+    return frequency, np.sqrt(white + flicker / frequency)
+
+
+def test_band_noise_known_parts():
+    # 1e-14 V2/Hz white and 4e-11 V2 of 1/f: 4.46 uV white, 14.9 uV of 1/f
+    white, flicker = 1e-14, 4e-11
+    frequency, density = synthetic_spectrum(white, flicker)
+    parts = measure.band_noise(frequency, density, LOW_HZ, HIGH_HZ)
+    expected_white = np.sqrt(white * (HIGH_HZ - LOW_HZ))
+    expected_flicker = np.sqrt(flicker * np.log(HIGH_HZ / LOW_HZ))
+    assert parts["white"] == pytest.approx(expected_white, rel=1e-3)
+    assert parts["flicker"] == pytest.approx(expected_flicker, rel=1e-3)
+    assert parts["rms"] == pytest.approx(np.hypot(expected_white, expected_flicker), rel=1e-3)
+
+
+def test_band_noise_parts_are_not_swapped():
+    # mostly white: 4.46 uV white against 1.49 uV of 1/f
+    frequency, density = synthetic_spectrum(1e-14, 4e-13)
+    parts = measure.band_noise(frequency, density, LOW_HZ, HIGH_HZ)
+    assert parts["white"] == pytest.approx(4.462e-6, rel=1e-3)
+    assert parts["flicker"] == pytest.approx(1.489e-6, rel=1e-3)
+
+
+def test_band_noise_only_in_band():
+    # a spectrum that runs past the band on both sides must give the same figures
+    frequency = np.logspace(0, 4, 201)
+    density = np.sqrt(1e-14 + 4e-11 / frequency)
+    wide = measure.band_noise(frequency, density, LOW_HZ, HIGH_HZ)
+    exact = measure.band_noise(*synthetic_spectrum(1e-14, 4e-11), LOW_HZ, HIGH_HZ)
+    assert wide["rms"] == pytest.approx(exact["rms"], rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([], []),
+    ([10.0, 100.0, 1000.0, 2000.0], [1e-6, 1e-6, 1e-6]),
+    ([7.8125, 100.0, 1000.0, 2000.0], [1e-6, float("nan"), 1e-6, 1e-6]),
+    ([7.8125, 100.0, 100.0, 2000.0], [1e-6, 1e-6, 1e-6, 1e-6]),
+    ([7.8125, 100.0, 1000.0, 2000.0], [1e-6, 0.0, 1e-6, 1e-6]),
+    ([100.0, 200.0, 1000.0, 2000.0], [1e-6, 1e-6, 1e-6, 1e-6]),
+    ([7.8125, 100.0, 1000.0, 1500.0], [1e-6, 1e-6, 1e-6, 1e-6]),
+])
+def test_band_noise_bad_spectrum_fails(frequency, density):
+    with pytest.raises(ValueError):
+        measure.band_noise(frequency, density, LOW_HZ, HIGH_HZ)
