@@ -16,8 +16,9 @@ TRIM_TEMP = 27.0
 # code c is set at the rising edge (TRIM_START + c) T, and its pulse starts half a period later
 TRIM_START = 6
 TRIM_STOP = (TRIM_START + trim.CODES + 1) * PERIOD
-# longest time step of the width transients; the crossings are interpolated
-MAX_STEP = "2n"
+# Longest time step of the width transients. Against 2 ns it moved no width of the code sweep or
+# of the trimmed pulse by more than 0.03 %, and takes a third less time.
+MAX_STEP = "5n"
 
 
 def signoff_files():

@@ -34,7 +34,9 @@ cwinout winout 0 1p
 
 .control
 save i(vsupply) i(vrefhigh) i(vreflow) i(vcommon) i(vinplus) i(vinminus) v(vdd) v(ready) v(xdut.window)
-tran 5n 120u 0 5n
+* longest step 20 ns: against 5 ns the active power moved by 0.3 % and the power-down current by
+* under 0.01 %, and the run takes a third less time
+tran 5n 120u 0 20n
 meas tran supply find v(vdd) at=20u
 let half = supply/2
 meas tran readyat when v(ready)=half rise=1

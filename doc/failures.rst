@@ -108,3 +108,51 @@ edge) and at fast (on vcm, at a DAC edge). The command benches now run a stalled
 with a longest step three quarters as long, in the same session and sample. ``wakeup`` moves bias_ok
 to 30 ns after the clock edge, which is still after the gated clock has reached the synchroniser at
 every corner, and gives the references 10 pF of decoupling, as on the chip.
+
+Looser charge tolerance quantised the widths
+--------------------------------------------
+
+A 12-clock run of the whole macro took 40 % less time with ``chgtol=1e-13`` and 55 % less with
+``1e-12``, but in the monostable alone the swept widths moved by up to 0.5 % with ``1e-13`` and fell
+onto the 2 ns grid of the longest step with ``1e-12``. The timing node's charge is below the default
+tolerance already, so the option loosens exactly the ramp. Every run keeps the default.
+
+Trapezoidal integration moved one width
+---------------------------------------
+
+With ``method=trap`` the code sweep agreed with gear within 0.01 % and took a quarter less time, but
+the trimmed width at tt, 85 C and 1.32 V read 492.31 ns against 493.42 ns with gear and 493.37 ns with
+gear at ``reltol=1e-5``. The pulse bench therefore stays on gear.
+
+Co-simulation bridges were not the cost of the loop
+---------------------------------------------------
+
+The sequencer's gated clock left the co-simulation through a bridge on every clock edge, which looked
+like the source of the breakpoints at each edge. With the kit's clock gate at transistor level and
+only the flops co-simulated, a 24-clock run of the whole macro took the same 21,700 accepted points
+and 13 % more time, because the points sit in the switching of the logic and the DAC at the clock
+edges, a few picoseconds apart. The sequencer stays co-simulated whole.
+
+First integrator's CMFB pole under large loads
+----------------------------------------------
+
+With the first integrator OTA's loads enlarged for 1/f noise (24u/12u) and still driven by the CMFB,
+their 5 to 6 pF of gate capacitance put a pole near 300 kHz on the CMFB node, and the common-mode
+phase margin fell to -20 deg at tt. A 1 pF test capacitor on the first sizes' CMFB node alone took the
+margin from 67 to 40 deg.
+
+Fixed loads latched the OTA
+---------------------------
+
+With fixed loads biased from plain bias units, the ota1 bench settled with both outputs at 0.14 V.
+The bench ties the input common mode to the output common mode, as the reset switches do, so the pair
+starved and the loads held the first stage high. A load bias fed by a replica of the input pair
+removed that state, but one of 30 mismatch samples in reset still settled with the outputs at 1.15 V,
+where the replica's source rose above the load bias and the replica stopped feeding it.
+
+Long input pair above its transition frequency
+----------------------------------------------
+
+A 96u/16u input pair has an fT of about 2 MHz, below the OTA's 2.3 MHz unity-gain frequency. The
+ota1 bench's loop gain rose back above 0 dB from 13 MHz, and its phase margin passed only because it
+is read at the first crossing.
