@@ -17,8 +17,8 @@ SWEEP_STEP = "5n"
 LOOP_STEP = "20n"
 PROGRESS_CLOCKS = 16
 # Trapezoidal integration takes about a quarter fewer steps than gear at the logic edges of every
-# clock, with widths within 0.01 % of gear's. The latch clock gate that flips under it is in the
-# co-simulated sequencer here, not in transistors.
+# clock. Against gear at tt it moved the sinc2 mean by 0.012 % FS and the loop's pulse width by
+# 0.016 %. The latch clock gate that flips under it is in the co-simulated sequencer here.
 METHOD = "trap"
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 
