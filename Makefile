@@ -4,9 +4,9 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer test loop clean
+.PHONY: all sequencer layout pictures test loop crossings clean
 
-all: sequencer
+all: sequencer layout
 
 sequencer: $(BUILD)/sequencer.v $(BUILD)/sequencer.spice $(BUILD)/sequencer.vvp
 
@@ -22,13 +22,34 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s sequencer -o $@ $< $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
+# drawn blocks; every KLayout run keeps the PCells' temporary files apart
+LAYOUT := dac trim_array monostable
+
+layout: $(LAYOUT:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
+	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -b -r $< -rd output=$@ -rd trim=$(BUILD)/gds/trim_array.gds
+
+$(BUILD)/gds/monostable.gds: $(BUILD)/gds/trim_array.gds
+
+pictures: layout
+	for cell in $(LAYOUT); do klayout -b -r layout/picture.py -rd cell=$$cell; done
+
 # the README's test command
 test: sequencer
 	python3 -m pytest -q tests
 
-# the main job: the whole transistor loop at the typical corner
+# the main job: the whole transistor loop at the typical corner, with its progress from the bench's log
+LOOP_LOG := build/signoff/lecmono.sim.loop_dc/spec/loop_dc/tt/command.log
 loop: sequencer
-	signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0
+	@signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0 > $(BUILD)/loop.out 2>&1 & pid=$$!; \
+	tail -F -q --pid=$$pid $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop_dc:'; \
+	wait $$pid; status=$$?; cat $(BUILD)/loop.out; exit $$status
+
+# each block's shortest bench at the crossings the corners leave out, outside CI
+crossings: sequencer layout
+	python3 benches/crossings.py
 
 clean:
 	rm -rf $(BUILD)
