@@ -38,18 +38,16 @@ xnetwork inp inn dac1p dac1n sump sumn outp outn rst rstb vdd 0 integrator1_netw
 lholdp outp sump 1e15
 lholdn outn sumn 1e15
 
-* Loop break: the inductors carry the DC point, the caps inject the differential test signal on top of
-* the summing nodes' common mode, so the common-mode path through the inputs stays closed.
-lbreakp amp_inp sumn 1g
-lbreakn amp_inn sump 1g
-bmiddle middle 0 v=(v(sump)+v(sumn))/2
-vinjectp injectp middle dc 0 ac 0.5
-vinjectn injectn middle dc 0 ac -0.5
-cinjectp amp_inp injectp 1
-cinjectn amp_inn injectn 1
+* Loop break at the OTA inputs, so their capacitance loads the summing nodes as in the integrator.
+* The series sources inject a test voltage, the current sources a test current, one at a time, and
+* the two results combine into the loop gain (Middlebrook's method with Tian's combination).
+vtestp amp_inp sumn dc 0 ac 0.5
+vtestn amp_inn sump dc 0 ac -0.5
+itestp 0 amp_inp dc 0 ac 0
+itestn 0 amp_inn dc 0 ac 0
 
 * The OTA's vcm pin has its own source, which drives the common-mode loop.
-vcmref amp_vcm vcm dc 0 ac 1
+vcmref amp_vcm vcm dc 0 ac 0
 
 xota vdd_ota 0 amp_inp amp_inn outp outn amp_vcm nbias pbias pd pdb ota1
 
@@ -65,11 +63,27 @@ op
 let current_ua = -i(vamp)*1e6
 print current_ua
 
-* The phases are unwrapped from 0.1 Hz and brought to within half a turn there.
 ac dec 20 0.1 1g
-let test = v(amp_inp) - v(amp_inn)
-let loop = (v(sump) - v(sumn))/test
-let gain = (v(outp) - v(outn))/test
+alter vtestp acmag = 0
+alter vtestn acmag = 0
+alter itestp acmag = 0.5
+alter itestn acmag = -0.5
+ac dec 20 0.1 1g
+alter itestp acmag = 0
+alter itestn acmag = 0
+alter vcmref acmag = 1
+ac dec 20 0.1 1g
+
+setplot ac1
+* Voltage injection gives tv = -vy/vx, current injection ti = iy/ix, with x the OTA side of the break
+* and y the network side. Then loop = (tv ti - 1)/(tv + ti + 2).
+let tv = -(v(sumn) - v(sump))/(v(amp_inp) - v(amp_inn))
+let iy = ac2.vtestp#branch - ac2.vtestn#branch
+let ti = iy/(1 - iy)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let gain = (v(outp) - v(outn))/(v(amp_inp) - v(amp_inn))
+
+* The phases are unwrapped from 0.1 Hz and brought to within half a turn there.
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 let loop_deg = loop_deg - 360*floor((loop_deg[0] + 180)/360)
@@ -83,6 +97,12 @@ let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz
 
+* the loop must not come back above 0 dB past its crossing
+let late_from = 3*ugf
+meas ac late_gain_db max loop_db from=$&late_from to=1g
+print late_gain_db
+
+setplot ac3
 * The CMFB amplifier sees vcm against the sensed output common mode, so its loop gain is
 * cms/(vcm - cms) with vcm driven.
 let cm_loop = v(xota.cms)/(v(amp_vcm) - v(xota.cms))
