@@ -2,8 +2,8 @@
 .subckt ota1 vdd vss inp inn outp outn vcm nbias pbias pd pdb
 
 * input pair, 1536 um2 a device for its 1/f noise and offset
-* L = 2u keeps the channel transit time short. A longer pair of the same area feeds its gate charge
-* forward far above its fT, and the loop gain of the integrator rises above 0 dB again near 100 MHz.
+* L = 2u and a wide device for a short channel transit time and a low threshold: the pair runs in weak
+* inversion with 0.1 to 0.2 V of gate-source voltage, so the tail keeps 0.39 V at vcm even at slow.
 xin1 drainp inp tail vss sg13_lv_nmos w=768u l=2u ng=48 as=261.12p ad=261.12p ps=1568.64u pd=1568.64u
 xin2 drainn inn tail vss sg13_lv_nmos w=768u l=2u ng=48 as=261.12p ad=261.12p ps=1568.64u pd=1568.64u
 
@@ -40,8 +40,8 @@ xgatetail gatetail nbias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p p
 
 * CMFB share of the loads, 2 fingers against 3 of the CMFB diode, 1 uA nominal
 * It spans 0 to 2 uA, a quarter of the pair's current either way, which covers the mismatch of the
-* 2 units against the tail and the tail's output conductance up to the reset state at 1.1 V.
-* L = 10u for 1/f noise, while their small gate keeps the CM loop's pole at cmfb near 2 MHz.
+* 2 units against the tail and the rise of the tail current at a high input common mode.
+* L = 10u for 1/f noise. Their gate sits on cmfb, the CM loop's second pole, so it is kept small.
 xcmload1 stage1p cmfb vdd vdd sg13_lv_pmos w=8u l=10u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xcmload2 stage1n cmfb vdd vdd sg13_lv_pmos w=8u l=10u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
@@ -66,7 +66,7 @@ xcs1 cms outp cap_cmim w=10u l=10u
 xcs2 cms outn cap_cmim w=10u l=10u
 
 * CMFB amplifier, 4 units, W/L = 1 for a low gm
-* The diode ratio sets 1 uA in the CMFB loads when cms equals vcm, what the pair needs beside the
+* The diode ratio sets about 1 uA in the CMFB loads when cms equals vcm, what the pair needs beside the
 * fixed loads, so the output common mode sits within about 10 mV of vcm.
 xcm1 cmfb cms cmtail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcm2 cmref vcm cmtail vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
