@@ -3,8 +3,6 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +15,8 @@ from session import Session, SpiceError, read_columns
 PULSES = 8
 NOISE_START_HZ = 1e3
 CAP_FREQUENCY_HZ = 1e6
+# the threshold kick is read from just before the window opens to the crossing
+KICK_LEAD = 2e-9
 
 
 class BenchError(Exception):
@@ -41,28 +41,6 @@ def threshold_crossing(time, ramp, threshold, start, end):
 
 def capacitance_from_current(imaginary_current, frequency):
     return abs(imaginary_current) / (2 * math.pi * frequency)
-
-
-# simulation
-
-def run_ngspice(deck, folder):
-    log = deck.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    failed = re.search(r"^\s*error|timestep too small|aborted", result.stdout,
-                       re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failed:
-        raise BenchError("ngspice failed on %s, see %s" % (deck.name, log))
-    return result.stdout
-
-
-def printed_value(log, name):
-    for line in log.splitlines():
-        fields = line.replace("=", " = ").split()
-        if len(fields) >= 3 and fields[0].lower() == name and fields[1] == "=":
-            return float(fields[2])
-    raise BenchError("%s missing from the ngspice output" % name)
 
 
 def common_lines(header, netlist, pdk_root, trim_lines):
@@ -110,7 +88,7 @@ cpd pd vss 20f
            clock="\n".join(clock_source("clk")))
 
 
-def noise_deck(header, netlist, pdk_root, code, threshold, stop_frequency):
+def noise_deck(header, netlist, pdk_root, code, threshold):
     return """* monostable comparator noise with both inputs at the threshold
 {common}
 vpd pd 0 0
@@ -122,23 +100,8 @@ vclk clk 0 {{vdd}}
 vramp xdut.ramp 0 dc {threshold} ac 1
 vthr xdut.vth 0 dc {threshold} ac 0
 
-.control
-noise v(xdut.o1) vramp dec 40 {start} {stop}
-setplot noise2
-let comparator_total = inoise_total
-print comparator_total
-ac lin 1 {cap_frequency} {cap_frequency}
-let ramp_current = imag(i(vramp))
-print ramp_current
-alter @vramp[acmag] = 0
-alter @vthr[acmag] = 1
-ac lin 1 {cap_frequency} {cap_frequency}
-let threshold_current = imag(i(vthr))
-print threshold_current
-.endc
 .end
-""".format(common=common_lines(header, netlist, pdk_root, fixed_code(code)), threshold=threshold,
-           start=NOISE_START_HZ, stop=stop_frequency, cap_frequency=CAP_FREQUENCY_HZ)
+""".format(common=common_lines(header, netlist, pdk_root, fixed_code(code)), threshold=threshold)
 
 
 def main():
@@ -176,18 +139,27 @@ def main():
         delay = fired[0] - cross
         slope = measure.slope_at(time, ramp, cross)
         vth = float(np.interp(cross, time, threshold))
+        kick = measure.change(time, threshold, start - KICK_LEAD, cross)
         last_period = time >= end - PERIOD
         span, drawn = time[last_period], current[last_period]
         mean_current = -np.sum(np.diff(span) * (drawn[1:] + drawn[:-1]) / 2) / (span[-1] - span[0])
 
         # comparator noise up to 1/(2 td), and the two capacitors
         deck = folder / "jitter_noise.sp"
-        deck.write_text(noise_deck(header, netlist, pdk_root, code, vth, 1 / (2 * delay)))
-        log = run_ngspice(deck, folder)
-        comparator_noise = printed_value(log, "comparator_total")
-        timing_cap = capacitance_from_current(printed_value(log, "ramp_current"), CAP_FREQUENCY_HZ)
-        threshold_cap = capacitance_from_current(printed_value(log, "threshold_current"),
-                                                 CAP_FREQUENCY_HZ)
+        deck.write_text(noise_deck(header, netlist, pdk_root, code, vth))
+        session = Session(deck, folder / "jitter_noise.log")
+        try:
+            session.run(f"noise v(xdut.o1) vramp dec 40 {NOISE_START_HZ} {1 / (2 * delay):.6e}", "setplot noise2")
+            comparator_noise = session.value("inoise_total")
+
+            # each input's capacitance from its current at one frequency
+            session.run(f"ac lin 1 {CAP_FREQUENCY_HZ} {CAP_FREQUENCY_HZ}")
+            timing_cap = capacitance_from_current(session.value("imag(i(vramp))"), CAP_FREQUENCY_HZ)
+            session.run("alter @vramp[acmag] = 0", "alter @vthr[acmag] = 1",
+                        f"ac lin 1 {CAP_FREQUENCY_HZ} {CAP_FREQUENCY_HZ}")
+            threshold_cap = capacitance_from_current(session.value("imag(i(vthr))"), CAP_FREQUENCY_HZ)
+        finally:
+            session.close()
     except (BenchError, SpiceError, ValueError) as error:
         print("jitter: %s" % error, file=sys.stderr)
         return 1
@@ -210,6 +182,7 @@ def main():
     print("threshold_uv = %.2f" % (threshold_noise * 1e6))
     print("comparator_uv = %.2f" % (comparator_noise * 1e6))
     print("threshold_v = %.4f" % vth)
+    print("kick_mv = %.2f" % (kick * 1e3))
     print("timing_cap_pf = %.4f" % (timing_cap * 1e12))
     print("threshold_cap_pf = %.4f" % (threshold_cap * 1e12))
     print("current_ua = %.2f" % (mean_current * 1e6))

@@ -5,7 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+# Any line that begins with "error" counts, as do aborts of every kind: a run that ends early must fail.
+ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|no such vector|"
                    r"unable to open|undefined parameter|could not find|can not be reused|mismatched XSPICE", re.I)
 
 
@@ -19,7 +20,11 @@ class Session:
         self.count = 0
         self.process = subprocess.Popen(["ngspice", "-p"], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, cwd=Path(deck).parent, bufsize=1)
-        self.run(f"source {Path(deck).name}")
+        try:
+            self.run(f"source {Path(deck).name}")
+        except SpiceError:
+            self.close()
+            raise
 
     def run(self, *commands):
         """Send commands, wait for them to finish, and return what ngspice printed; any error raises."""

@@ -76,6 +76,20 @@ def slope_at(time, value, when, half_span=2e-9):
     return (ahead - behind) / (2 * half_span)
 
 
+def change(time, value, before, after):
+    """How far a waveform moves from one time to a later one, both inside the waveform."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
+        raise ValueError("a waveform needs matching time and value arrays of two or more points")
+    if not before < after:
+        raise ValueError("the change is read forward in time")
+    if before < time[0] or after > time[-1]:
+        raise ValueError("the change is asked for outside the waveform")
+    first, last = np.interp([before, after], time, value)
+    return float(last - first)
+
+
 def ktc_noise(capacitance, temperature_c):
     """rms kT/C noise in volts of a capacitor at a temperature in Celsius."""
     if not capacitance > 0:

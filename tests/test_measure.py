@@ -112,3 +112,23 @@ def test_jitter_adds_in_quadrature():
     assert measure.jitter([40e-6, 30e-6], 0.5e6) == pytest.approx(100e-12)
     with pytest.raises(ValueError):
         measure.jitter([30e-6], -0.5e6)
+
+
+def test_change_of_a_step():
+    # the threshold node steps up by 26 mV at 1 us
+    time = np.linspace(0, 2e-6, 2001)
+    value = 0.672 + 0.026 * (time > 1e-6)
+    assert measure.change(time, value, 0.9e-6, 1.5e-6) == pytest.approx(0.026, abs=1e-9)
+    assert measure.change(time, 1.2 - value, 0.9e-6, 1.5e-6) == pytest.approx(-0.026, abs=1e-9)
+
+
+@pytest.mark.parametrize("before, after", [(1.5e-6, 0.9e-6), (-1e-9, 1e-6), (1e-6, 3e-6)])
+def test_change_out_of_order_or_range_fails(before, after):
+    time = np.linspace(0, 2e-6, 201)
+    with pytest.raises(ValueError):
+        measure.change(time, time, before, after)
+
+
+def test_change_of_a_garbled_waveform_fails():
+    with pytest.raises(ValueError):
+        measure.change([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, 1.5)
