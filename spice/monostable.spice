@@ -40,7 +40,7 @@ xb2n window winb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * timing resistor and its switches
 * Series switch at 140 Ohm, under 0.1 % of R, so it cuts the current between pulses without a width error.
 xsw rtop winb vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xr rtop ramp vss rppd w=0.5u l=401.93u
+xr rtop ramp vss rppd w=0.5u l=406.5u
 * Small short-channel discharge switch: its leakage at 85 C, not its resistance, matters here.
 xdis ramp winb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -51,33 +51,39 @@ xtrim ramp trim0 trim1 trim2 trim3 vss trim_array
 * ramp wire (estimate)
 cwr ramp vss 10f
 
-* threshold divider, 5/8 of vdd, 2 uA
+* threshold divider, 5/8 of vdd, 4 uA
 xdsw dtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrd1 dtop vth vss rppd w=0.5u l=441.55u
-xrd2 vth vss vss rppd w=0.5u l=736.1u
-* 8 pF rather than 4 pF halves both the kickback of the pair on vth and its kT/C noise.
+xrd1 dtop vth vss rppd w=0.5u l=220.775u
+xrd2 vth vss vss rppd w=0.5u l=368.05u
+* 16 pF holds the kick of the pair on vth to about 15 mV and its kT/C to 17 uV. The divider is
+* halved with it, so the filter still settles in five periods after pd falls.
 * Split 3:5 between vdd and vss, so a supply step moves vth by 5/8 of itself at once.
-xcf1 vdd vth cap_cmim w=44.7u l=44.7u
-xcf2 vth vss cap_cmim w=57.7u l=57.7u
+xcf1 vdd vth cap_cmim w=63.2u l=63.2u
+xcf2 vth vss cap_cmim w=81.6u l=81.6u
 * vth wire (estimate)
 cwv vth vss 5f
 
 * comparator input stage, 36 uA a side
-* Sized for 100 ps at 1.08 V and 85 C. The stage starves between pulses, while the
-* timing node is low, so its mean current is well below this.
+* The stage starves between pulses, while the timing node is low, so its mean current is well
+* below this. The pair sits near weak inversion, where its noise is set by the current alone.
 xm1 c1 ramp tail vss sg13_lv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=248.16u pd=248.16u
 xm2 o1 vth tail vss sg13_lv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=248.16u pd=248.16u
-* Wide loads keep o1 high enough for the pair at 1.08 V and 85 C.
-xm3 c1 c1 vdd vdd sg13_lv_pmos w=72u l=2u ng=18 as=24.48p ad=24.48p ps=156.24u pd=156.24u
-xm4 o1 c1 vdd vdd sg13_lv_pmos w=72u l=2u ng=18 as=24.48p ad=24.48p ps=156.24u pd=156.24u
+* Loads at W/L 36 keep o1 high enough for the pair at 1.08 V and 85 C. At 1 um rather than 2 um
+* the mirror pole moves well above the comparator's band, so less load noise reaches o1.
+xm3 c1 c1 vdd vdd sg13_lv_pmos w=36u l=1u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u
+xm4 o1 c1 vdd vdd sg13_lv_pmos w=36u l=1u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u
 * tail, 72 bias units
 xm5 tail nbias vss vss sg13_lv_nmos w=144u l=2u ng=72 as=48.96p ad=48.96p ps=336.96u pd=336.96u
+* The o1 capacitor sets the comparator's band. It lengthens the decision to about 20 ns, which
+* halves the noise bandwidth. A gate capacitor rather than cmim, because its corner spread runs
+* against that of the bias resistor, so the delay moves less between corners and the trim range holds.
+xco1 vss o1 vss vss sg13_lv_nmos w=20u l=6.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
-* comparator gain stage, 6 uA
-* Three fingers of xm4 against a sixth of the half tail: no systematic offset, so the trip point
-* does not move with the corners.
-xm6 o2 o1 vdd vdd sg13_lv_pmos w=12u l=2u ng=3 as=4.08p ad=4.08p ps=26.04u pd=26.04u
-xm7 o2 nbias vss vss sg13_lv_nmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=26.04u pd=26.04u
+* comparator gain stage, 3 uA
+* One finger of xm4 against a twelfth of the half tail: no systematic offset, so the trip point
+* does not move with the corners. The o1 capacitor sets the speed, so 3 uA is enough here.
+xm6 o2 o1 vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xm7 o2 nbias vss vss sg13_lv_nmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xco1p comp o2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xco1n comp o2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * comparator wires (estimate)
