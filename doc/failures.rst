@@ -99,6 +99,14 @@ Looser tolerance for the whole-macro runs
 With ``reltol=1e-3`` the whole macro runs about twice as fast, but the monostable alone then showed a
 58 ns spurious window pulse and widths off by several ns. Every run keeps ``reltol=1e-4``.
 
+We later ran the ``pulse`` deck (trim sweep and trimmed widths) at ``reltol=1e-3`` at tt, slow and
+fast, and the ``jitter`` deck at tt and fast, on the circuit of that time and on the resized one. No
+spurious pulse appeared. The widths at ``reltol=1e-3`` fall on steps of about 2 ns, the longest time
+step, and differ from a ``reltol=1e-5`` run by up to 1.5 ns, which is the width error seen. The
+trigger latch is not racing: q rises 0.1 to 0.3 ns after the set pulse, which lasts 1.4 to 1.8 ns,
+and a set pulse made eleven times longer gives the same widths to the same 2 ns steps. The error is
+numerical, so the circuit is unchanged and the tolerance stays at ``reltol=1e-4``.
+
 Stalled transients in the first whole CI run
 --------------------------------------------
 
@@ -108,3 +116,20 @@ edge) and at fast (on vcm, at a DAC edge). The command benches now run a stalled
 with a longest step three quarters as long, in the same session and sample. ``wakeup`` moves bias_ok
 to 30 ns after the clock edge, which is still after the gated clock has reached the synchroniser at
 every corner, and gives the references 10 pF of decoupling, as on the chip.
+
+Faster comparator with more noise
+---------------------------------
+
+Shorter loads (36u/1u) and a shorter pair moved the mirror pole up and cut the comparator delay from
+10.4 to 5.4 ns at 85 C and 1.08 V. Its noise is integrated up to 1/(2 td), so the comparator's part
+rose from 61 to 75 uV and the jitter to 106 ps. A capacitor on o1 now sets the comparator's band and
+a decision time of about 20 ns.
+
+Trim range lost to the comparator delay
+---------------------------------------
+
+With 2.5 pF of cmim on o1 and the pair at 0.3 um, the fast corner trimmed at code 15 and was still
+1.2 % short. The delay rose to 24 ns at fast and 33 ns at slow, because cmim and the bias resistor
+are both at their high corner in slow, and the smaller kick on vth no longer lengthened the fast
+pulses as much. The o1 capacitor is now a gate capacitor, whose corner runs the other way, the pair
+stays at 0.5 um and the timing resistor is 1.1 % longer. Slow and fast trim at codes 0 and 14 again.

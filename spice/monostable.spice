@@ -2,7 +2,7 @@
 .subckt monostable vdd vss clk pd pdb trim0 trim1 trim2 trim3 nbias pbias window
 * pbias is not used here: the comparator runs from nbias alone.
 
-* falling-edge set pulse, about 3 ns
+* falling-edge set pulse, about 1.5 ns
 xd1p clkd1 clk vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1n clkd1 clk vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd2p clkd2 clkd1 vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
