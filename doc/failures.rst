@@ -99,10 +99,10 @@ Looser tolerance for the whole-macro runs
 With ``reltol=1e-3`` the whole macro runs about twice as fast, but the monostable alone then showed a
 58 ns spurious window pulse and widths off by several ns. Every run keeps ``reltol=1e-4``.
 
-We later ran the ``pulse`` deck (trim sweep and trimmed widths) at ``reltol=1e-3`` at tt, slow and
-fast, and the ``jitter`` deck at tt and fast, on the circuit of that time and on the resized one. No
-spurious pulse appeared. The widths at ``reltol=1e-3`` fall on steps of about 2 ns, the longest time
-step, and differ from a ``reltol=1e-5`` run by up to 1.5 ns, which is the width error seen. The
+We later ran the ``pulse`` deck (trim sweep and trimmed widths) at ``reltol=1e-3`` on the circuit of
+that time at tt, slow and fast and on the resized one at tt, and the ``jitter`` deck at tt and fast.
+No spurious pulse appeared. The widths at ``reltol=1e-3`` fall on steps of about 2 ns, the longest
+time step, and differ from a ``reltol=1e-5`` run by up to 1.8 ns, which is the width error seen. The
 trigger latch is not racing: q rises 0.1 to 0.3 ns after the set pulse, which lasts 1.4 to 1.8 ns,
 and a set pulse made eleven times longer gives the same widths to the same 2 ns steps. The error is
 numerical, so the circuit is unchanged and the tolerance stays at ``reltol=1e-4``.
