@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-# Any line that begins with "error" counts, as do aborts of every kind: a run that ends early must fail.
+# Every line that begins with "error" and every kind of abort fails the run.
 ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|no such vector|"
                    r"unable to open|undefined parameter|could not find|can not be reused|mismatched XSPICE", re.I)
 
