@@ -74,14 +74,14 @@ xm3 c1 c1 vdd vdd sg13_lv_pmos w=36u l=1u ng=12 as=12.24p ad=12.24p ps=80.16u pd
 xm4 o1 c1 vdd vdd sg13_lv_pmos w=36u l=1u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u
 * tail, 72 bias units
 xm5 tail nbias vss vss sg13_lv_nmos w=144u l=2u ng=72 as=48.96p ad=48.96p ps=336.96u pd=336.96u
-* The o1 capacitor sets the comparator's band. It lengthens the decision to about 20 ns, which
-* halves the noise bandwidth. A gate capacitor rather than cmim, because its corner spread runs
-* against that of the bias resistor, so the delay moves less between corners and the trim range holds.
-xco1 vss o1 vss vss sg13_lv_nmos w=20u l=6.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* About 1.5 pF on o1 sets the comparator's band. The decision takes about 20 ns, which halves the
+* noise bandwidth. It is a gate capacitor rather than cmim because its corner spread runs against
+* that of the bias resistor, so the delay moves less between corners and the trim range holds.
+xcb vss o1 vss vss sg13_lv_nmos w=20u l=6.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * comparator gain stage, 3 uA
 * One finger of xm4 against a twelfth of the half tail: no systematic offset, so the trip point
-* does not move with the corners. The o1 capacitor sets the speed, so 3 uA is enough here.
+* does not move with the corners. xcb sets the speed, so 3 uA is enough here.
 xm6 o2 o1 vdd vdd sg13_lv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xm7 o2 nbias vss vss sg13_lv_nmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xco1p comp o2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
