@@ -303,21 +303,30 @@ top_drop("cf1", "vdd")
 rect("tm1", x1 + s1 - 1.0, y1 + 2.0, x2 + 1.0, y1 + 6.0)
 rect("m5", x1 + s1, y1 - 0.6, x2, y1 + s2 + 0.6)
 
+
+
+def trim_label(name):
+    for index in layout.layer_indexes():
+        for shape in trim_cell.shapes(index).each():
+            if shape.is_text() and shape.text.string == name:
+                position = shape.text.trans.disp
+                return trim_x + position.x / 1000, trim_y + position.y / 1000
+    raise KeyError(name)
+
+
 # trim array top over TopMetal2 into ct1, its substrate tie down to the rail
-top_y = trim_y + 2 * 8.3 + 6.3 / 2
+top_y = trim_label("top")[1]
 square("topvia2", x1 + 3.0, y1 + CT1 / 2, 0.9)
 square("tm1", x1 + 3.0, y1 + CT1 / 2, 2.0)
 hline("tm2", trim_x + trim_box.right - 1.0, x1 + 3.0, top_y, 2.0)
 vline("tm2", x1 + 3.0, top_y, y1 + CT1 / 2, 2.0)
-tie_y = trim_y - 5.8
+tie_y = trim_label("vss")[1]
 rect("m1", trim_x + 2.5, tie_y - 0.3, trim_x + 8.3, tie_y + 0.3)
 xd = free(trim_x + 3.0, trim_x + 6.0)
 stack(xd, tie_y, ["via1", "via2", "via3"])
 drop("vss", xd, tie_y)
 for bit in range(4):
-    found = [t for t in trim_cell.shapes(layer(TEXT["m1"])).each() if t.is_text() and t.text.string == f"b{bit}"]
-    position = found[0].text.trans.disp
-    px, py = trim_x + position.x / 1000, trim_y + position.y / 1000
+    px, py = trim_label(f"b{bit}")
     rect("m1", px - 0.13, py - 0.13, px + 0.13, py + 0.13)
     port(f"trim{bit}", "m1", px, py)
 
