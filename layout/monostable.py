@@ -32,7 +32,7 @@ R_DIVIDER_TOP = (441.55, 6)
 R_DIVIDER_BOTTOM = (736.1, 10)
 
 # capacitors, square sides
-CT1, CT2 = 25.0, 22.1
+CT1, CT2 = 23.7, 21.0
 CF1, CF2 = 44.7, 57.7
 
 LAYERS = {

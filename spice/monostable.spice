@@ -45,8 +45,8 @@ xr rtop ramp vss rppd w=0.5u l=401.93u
 xdis ramp winb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * timing capacitor, fixed part and trim array
-xct1 ramp vss cap_cmim w=25u l=25u
-xct2 ramp vss cap_cmim w=22.1u l=22.1u
+xct1 ramp vss cap_cmim w=23.7u l=23.7u
+xct2 ramp vss cap_cmim w=21u l=21u
 xtrim ramp trim0 trim1 trim2 trim3 vss trim_array
 
 * threshold divider, 5/8 of vdd, 2 uA
