@@ -78,6 +78,36 @@ loaded 8-core machine. The whole CI run (`.ci/run` on a clean clone with an empt
 minutes of wall time and 384 CPU-minutes on 8 cores, well over the 200 CPU-minutes that would let it
 finish within 120 minutes on 2 cores. That budget is listed as open in `signoff/pending`.
 
+## Drawn blocks
+
+The DAC, the trim array and the monostable are drawn by KLayout scripts on the kit's PCells
+(`layout/`, `make layout`, pictures in `doc/` by `make pictures`). Each has a sign-off configuration
+of its own for DRC, LVS, extraction and one row on the extracted netlist. In `signoff/lecmono.toml`
+the monostable, with the trim array inside its layout, and the DAC are simulated as extracted.
+
+| Block | Area | Row on the extracted netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| dac | 704 um2 | vcm switch on-resistance, at most 3000 Ohm | 652 | 2080 | 457 |
+| trim_array | 3889 um2 | worst code step against the mean, at most 10 % | 3.36 | 3.09 | 3.70 |
+| monostable | 34719 um2 | width error at code 8, 27 C and 1.2 V, -18.9 to 21.6 % | 0.77 | 19.11 | -16.04 |
+
+In the trim array each bit's units stand in columns of their own (bit 2 on the left, bit 3 in the
+two middle columns, bits 1 and 0 with the free slot on the right), inside a ring of grounded dummies.
+An off bit's bottom plate floats, so any coupling between two bits' plates or lines moves the code
+steps. Every bottom-plate line therefore runs only under its own bit's plates to a switch outside the
+ring, and bit 1 leaves upwards so that it never passes under bit 0. Every unit has the same via stack
+and a TM1 stub on each side that is not joined to a neighbour, so that each bit's plate parasitic
+grows with its unit count.
+
+The monostable's comparator pair sits under the right edge of ct2, with ct1, ct2 and the trim array
+to its left and the threshold capacitors and divider to its right, so ramp and vth rise straight from
+the pair into their plates. The channel between the N and P rows is split in two halves (N devices
+reach the lower one, P devices the upper one), and every track spans only its own pins. Ramp and vth
+run on the lowest tracks with a grounded track above each. Extracted, ramp carries 60 fF of wiring, of
+which about 40 fF is the fringe of the MIM top plates, vth 59 fF, and no other signal net more than
+84 fF (c1). The fixed timing capacitors (23.7 and 21.0 um square) leave the untrimmed width about a
+code inside the trim range at both the slow and the fast corner.
+
 ## Commands
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys and the IHP SG13G2
