@@ -493,8 +493,9 @@ def build(preset):
     timing_cell, timing_length = resistor(*R_TIMING)
 
     # divider: top (a) and bottom (b) segments interleaved with one centroid
-    ORDER = "babbababbababbab"
-    assert ORDER.count("a") == R_DIVIDER_TOP[1] and ORDER.count("b") == R_DIVIDER_BOTTOM[1]
+    count = R_DIVIDER_TOP[1] + R_DIVIDER_BOTTOM[1]
+    tops = {round((index + 0.5) * count / R_DIVIDER_TOP[1] - 0.5) for index in range(R_DIVIDER_TOP[1])}
+    ORDER = "".join("a" if index in tops else "b" for index in range(count))
     heads = []
     for index, which in enumerate(ORDER):
         sx = divider_x + index * 1.6
@@ -533,7 +534,7 @@ def build(preset):
     # The divider's vth ends join cf1's bottom plate on Metal5, so vth never enters the channel there.
     vth_ends = [segments.pop(("vth", which)) for which in "ab"]
     for xh, yh, at_end in vth_ends:
-        assert at_end == "low"
+        assert at_end == "low", "both divider chains need an even number of segments"
         stack(xh, yh, ["via1", "via2", "via3", "via4"])
     cf1_x, cf1_y, _ = caps["cf1"]
     rect("m5", cf1_x + CF1, yh - 0.3, max(xh for xh, _, _ in vth_ends) + 0.3, yh + 0.3)
