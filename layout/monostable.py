@@ -18,22 +18,25 @@ SERIES_SWITCH = (4.0, 0.13, 5)
 DISCHARGE = (1.0, 0.13)
 DIVIDER_SWITCH = (4.0, 0.13)
 PAIR = (10.0, 0.5, 12)
-LOAD = (4.0, 2.0, 18)
+LOAD = (3.0, 1.0, 12)
 TAIL = (2.0, 2.0, 72)
-GAIN_P = (4.0, 2.0, 3)
-GAIN_N = (2.0, 2.0, 6)
+BAND = (10.0, 6.5, 2)
+GAIN_P = (3.0, 1.0, 1)
+GAIN_N = (2.0, 2.0, 3)
 OUTPUT_P, OUTPUT_N = (1.0, 0.13), (0.5, 0.13)
 PULL_UP = (0.5, 0.13)
 
 # resistors: rppd w, total l, segments
 R_WIDTH = 0.5
-R_TIMING = (401.93, 6)
-R_DIVIDER_TOP = (441.55, 6)
-R_DIVIDER_BOTTOM = (736.1, 10)
+R_TIMING = (406.5, 6)
+R_DIVIDER_TOP = (220.775, 6)
+R_DIVIDER_BOTTOM = (368.05, 10)
 
 # capacitors, square sides
 CT1, CT2 = 23.7, 21.0
-CF1, CF2 = 44.7, 57.7
+CF1 = 63.2
+# cf2 in two halves, each under the kit's largest MIM (MIM.g, 5625 um2): width, height
+CF2 = (52.68, 63.2)
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -192,7 +195,9 @@ pair = add("nmos", PAIR, ["tail"] + pair_strips(units, "tail", {"a": "c1", "b": 
            ["tail"] + [{"a": "ramp", "b": "vth"}[unit] for unit in units for _ in range(2)] + ["tail"])
 # The tail's gates share one poly strap with a single contact at its left end. A Metal1 strap
 # over 72 fingers added about 16 fF to nbias, and the bias line needs no low gate resistance.
-lower = [sink, discharge, pair, add("nmos", TAIL, alternate("vss", "tail", TAIL[2]), ["nbias"] * TAIL[2], strap="poly")]
+# band capacitor right of the pair, its gate strap on the o1 track
+band = add("nmos", BAND, ["vss"] * (BAND[2] + 1), ["o1"] * BAND[2])
+lower = [sink, discharge, pair, band, add("nmos", TAIL, alternate("vss", "tail", TAIL[2]), ["nbias"] * TAIL[2], strap="poly")]
 units = ["a", "b"] * (LOAD[2] // 2)
 upper = [
     add("pmos", GAIN_P, alternate("vdd", "o2", GAIN_P[2]), ["o1"] * GAIN_P[2]),
@@ -400,11 +405,12 @@ def build(preset):
     caps = {}
 
 
-    def capacitor(name, side, x):
-        cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    def capacitor(name, width, x, height=None):
+        height = height or width
+        cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{width}u", "l": f"{height}u"})
         place(cell, x + 0.6, CAP_Y + 0.6)
-        caps[name] = (x + 0.6, CAP_Y + 0.6, side)
-        return x + side + 1.2
+        caps[name] = (x + 0.6, CAP_Y + 0.6, width, height)
+        return x + width + 1.2
 
 
     x = capacitor("ct1", CT1, CT1_X) + 1.2
@@ -412,13 +418,14 @@ def build(preset):
     timing_x = x
     x += R_TIMING[1] * 1.6 + 2.0
     x = max(x, pair_right - 10.0)
-    x = capacitor("cf2", CF2, x) + 2.5
+    x = capacitor("cf2", CF2[0], x, CF2[1]) + 1.2
+    x = capacitor("cf2b", CF2[0], x, CF2[1]) + 2.5
     x = capacitor("cf1", CF1, x) + 2.5
     divider_x = x
 
 
     def bottom_riser(name, net, toward=1):
-        cx, cy, side = caps[name]
+        cx, cy, side, _ = caps[name]
         xd = free(cx + 1.0, cx + side - 1.0) if toward > 0 else free(cx + side - 1.0, cx + 1.0, -1)
         via("via4", xd, cy - 0.3)
         riser(net, xd, cy - 0.3)
@@ -426,7 +433,7 @@ def build(preset):
 
     def top_island(name, xd):
         """TM1 from a cap's top out over a Metal5 island below its edge, down to Metal4."""
-        cx, cy, side = caps[name]
+        cx, cy, _, _ = caps[name]
         rect("tm1", xd - 1.0, cy + 0.5, xd + 1.0, cy - 2.6)
         rect("m5", xd - 0.6, cy - 1.3, xd + 0.6, cy - 2.5)
         square("topvia1", xd, cy - 1.85, 0.42)
@@ -436,9 +443,14 @@ def build(preset):
 
 
     # ct1 and ct2 side by side: tops and bottoms joined; trim top over TopMetal2 into ct1
-    (x1, y1, s1), (x2, y2, s2) = caps["ct1"], caps["ct2"]
-    rect("tm1", x1 + s1 - 1.0, y1 + 2.0, x2 + 1.0, y1 + 6.0)
-    rect("m5", x1 + s1, y1 - 0.6, x2, y1 + min(s1, s2) + 0.6)
+    def join(left, right):
+        (x1, y1, s1, h1), (x2, y2, s2, h2) = caps[left], caps[right]
+        rect("tm1", x1 + s1 - 1.0, y1 + 2.0, x2 + 1.0, y1 + 6.0)
+        rect("m5", x1 + s1, y1 - 0.6, x2, y1 + min(h1, h2) + 0.6)
+
+
+    join("ct1", "ct2")
+    (x1, y1, s1, _), (x2, y2, s2, _) = caps["ct1"], caps["ct2"]
     tx, ty, _ = trim_label("top")
     landing = min(ty, y1 + s1 - 3.0)
     square("topvia2", x1 + 3.0, landing, 0.9)
@@ -451,17 +463,18 @@ def build(preset):
     riser("ramp", xr, top_island("ct2", xr))
 
     # vth: cf2's top down to the vth track over the pair
-    cx, cy, side = caps["cf2"]
+    cx, cy, side, _ = caps["cf2"]
     xv = free(max(cx + 1.5, pair_left + 2.0), pair_right)
     riser("vth", xv, top_island("cf2", xv))
 
     # capacitor bottoms; cf1's bottom plate is vth, its top vdd
     for name in ("ct1", "ct2", "cf2"):
         bottom_riser(name, "vss")
-    # cf2's top to cf1's bottom: TM1 out below cf2's right edge, Metal5 on to cf1's plate
-    cx, cy, side = caps["cf1"]
-    xi = caps["cf2"][0] + CF2 - 1.5
-    top_island("cf2", xi)
+    # cf2's halves joined; its top to cf1's bottom, TM1 out below cf2's right edge, Metal5 on to cf1's plate
+    join("cf2", "cf2b")
+    cx, cy, side, _ = caps["cf1"]
+    xi = caps["cf2b"][0] + CF2[0] - 1.5
+    top_island("cf2b", xi)
     rect("m5", xi - 0.6, cy - 2.5, cx + 2.0, cy - 1.3)
     rect("m5", cx, cy - 2.5, cx + 2.0, cy - 0.6)
     xd = free(cx + side / 2, cx + side - 1.5)
@@ -536,7 +549,7 @@ def build(preset):
     for xh, yh, at_end in vth_ends:
         assert at_end == "low", "both divider chains need an even number of segments"
         stack(xh, yh, ["via1", "via2", "via3", "via4"])
-    cf1_x, cf1_y, _ = caps["cf1"]
+    cf1_x, cf1_y, _, _ = caps["cf1"]
     rect("m5", cf1_x + CF1, yh - 0.3, max(xh for xh, _, _ in vth_ends) + 0.3, yh + 0.3)
     rect("m5", cf1_x + CF1 - 0.5, cf1_y - 0.6, cf1_x + CF1 + 0.6, yh + 0.3)
 

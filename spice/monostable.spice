@@ -57,7 +57,9 @@ xrd2 vth vss vss rppd w=0.5u l=368.05u
 * halved with it, so the filter still settles in five periods after pd falls.
 * Split 3:5 between vdd and vss, so a supply step moves vth by 5/8 of itself at once.
 xcf1 vdd vth cap_cmim w=63.2u l=63.2u
-xcf2 vth vss cap_cmim w=81.6u l=81.6u
+* xcf2 is drawn as two halves, because one plate of 81.6 um square is over the kit's largest MIM.
+xcf2a vth vss cap_cmim w=52.68u l=63.2u
+xcf2b vth vss cap_cmim w=52.68u l=63.2u
 
 * comparator input stage, 36 uA a side
 * The stage starves between pulses, while the timing node is low, so its mean current is well
