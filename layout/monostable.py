@@ -28,12 +28,12 @@ PULL_UP = (0.5, 0.13)
 
 # resistors: rppd w, total l, segments
 R_WIDTH = 0.5
-R_TIMING = (406.5, 6)
+R_TIMING = (480.0, 8)
 R_DIVIDER_TOP = (220.775, 6)
 R_DIVIDER_BOTTOM = (368.05, 10)
 
 # capacitors, square sides
-CT1, CT2 = 23.7, 21.0
+CT1, CT2 = 23.7, 14.8
 CF1 = 63.2
 # cf2 in two halves, each under the kit's largest MIM (MIM.g, 5625 um2): width, height
 CF2 = (52.68, 63.2)
@@ -206,6 +206,9 @@ upper = [
     add("pmos", LOAD, pair_strips(units, "vdd", {"a": "c1", "b": "o1"}), ["c1"] * 2 * LOAD[2]),
     add("pmos", DIVIDER_SWITCH, ["vdd", "dtop"], ["pd"]),
 ]
+# The pair reaches at least 4 um under cf2, so vth can drop straight into its track.
+CF2_X = CT1_X + CT1 + CT2 + 6.7 + R_TIMING[1] * 1.6 + 2.6
+PAIR_X = max(PAIR_X, CF2_X + 4.0 - pair["width"])
 cursor["nmos"] = max(cursor["nmos"], PAIR_X - sink["width"] - discharge["width"] - 2 * SPACE)
 for item in lower + upper:
     item["x"] = cursor[item["kind"]]
