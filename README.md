@@ -89,7 +89,7 @@ the monostable, with the trim array inside its layout, and the DAC are simulated
 |---|---|---|---|---|---|
 | dac | 704 um2 | vcm switch on-resistance, at most 3000 Ohm | 652 | 2080 | 457 |
 | trim_array | 3889 um2 | worst code step against the mean, at most 10 % | 3.36 | 3.09 | 3.70 |
-| monostable | 34719 um2 | width error at code 8, 27 C and 1.2 V, -18.9 to 21.6 % | 0.77 | 19.11 | -16.04 |
+| monostable | 33867 um2 | width error at code 8, 27 C and 1.2 V, -18.9 to 21.6 % | 1.85 | 20.81 | -15.43 |
 
 In the trim array each bit's units stand in columns of their own (bit 2 on the left, bit 3 in the
 two middle columns, bits 1 and 0 with the free slot on the right), inside a ring of grounded dummies.
@@ -103,10 +103,17 @@ The monostable's comparator pair sits under the right edge of ct2, with ct1, ct2
 to its left and the threshold capacitors and divider to its right, so ramp and vth rise straight from
 the pair into their plates. The channel between the N and P rows is split in two halves (N devices
 reach the lower one, P devices the upper one), and every track spans only its own pins. Ramp and vth
-run on the lowest tracks with a grounded track above each. Extracted, ramp carries 60 fF of wiring, of
-which about 40 fF is the fringe of the MIM top plates, vth 59 fF, and no other signal net more than
-84 fF (c1). The fixed timing capacitors (23.7 and 21.0 um square) leave the untrimmed width about a
-code inside the trim range at both the slow and the fast corner.
+run on the lowest tracks with a grounded track above each. The band capacitor (xcb) stands right of
+the pair, with its gate strap dropping onto the o1 track. Because one 16 pF plate would exceed the
+kit's largest MIM device (MIM.g, 5625 um2), cf2 is drawn as two halves of 52.68 um by 63.2 um.
+Extracted, ramp carries 59 fF of wiring, vth 89 fF (mostly the fringe of the large filter plates),
+o1 51 fF, and no other signal net more than 77 fF (nbias).
+
+The trim range is set by the timing resistor (480 um in eight segments) and the fixed timing
+capacitors (23.7 and 14.8 um square). The code steps are about 3 % of the width at the slow corner and
+2 % at the fast one, so a longer resistor with less fixed capacitance was needed to bring the spread
+between the corners inside the sixteen codes. At 27 C and 1.2 V the width crosses T/4 near code 2.3 at
+the slow corner and code 14.3 at the fast one.
 
 ## Commands
 
