@@ -105,8 +105,11 @@ the pair into their plates. The channel between the N and P rows is split in two
 reach the lower one, P devices the upper one), and every track spans only its own pins. Ramp and vth
 run on the lowest tracks with a grounded track above each. Extracted, ramp carries 60 fF of wiring, of
 which about 40 fF is the fringe of the MIM top plates, vth 59 fF, and no other signal net more than
-84 fF (c1). The fixed timing capacitors (23.7 and 21.0 um square) leave the untrimmed width about a
-code inside the trim range at both the slow and the fast corner.
+84 fF (c1). The fixed timing capacitors (23.7 and 21.0 um square) centre the untrimmed width at code
+8 between the row's limits at the slow and fast corners. With the extracted monostable, `pulse` picks
+codes 8, 2 and 15 at tt, slow and fast, and its worst trimmed errors over supply and temperature are
+1.92, 1.66 and 2.21 %. The fast corner uses the last code, because a unit is 3.25 % of the timing
+capacitance here rather than the 2.7 % that the row assumes.
 
 ## Commands
 
