@@ -108,8 +108,10 @@ which about 40 fF is the fringe of the MIM top plates, vth 59 fF, and no other s
 84 fF (c1). The fixed timing capacitors (23.7 and 21.0 um square) centre the untrimmed width at code
 8 between the row's limits at the slow and fast corners. With the extracted monostable, `pulse` picks
 codes 8, 2 and 15 at tt, slow and fast, and its worst trimmed errors over supply and temperature are
-1.92, 1.66 and 2.21 %. The fast corner uses the last code, because a unit is 3.25 % of the timing
-capacitance here rather than the 2.7 % that the row assumes.
+1.92, 1.66 and 2.21 %. The fast corner uses the last code. The row takes a step as 2.7 % of T/4 at
+every corner, but a step scales with the corner's RC: it is 15.0 ns (3.1 % of T/4) at slow and
+10.3 ns (2.1 %) at fast, so the codes reach about -14.7 to +24.8 % and the row's window sits towards
+the fast end of that reach.
 
 ## Commands
 
