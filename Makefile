@@ -25,13 +25,18 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 # drawn blocks; every KLayout run keeps the PCells' temporary files apart
 LAYOUT := dac trim_array monostable
 
-layout: $(LAYOUT:%=$(BUILD)/gds/%.gds)
+layout: $(LAYOUT:%=$(BUILD)/gds/%.gds) $(BUILD)/merged/monostable.spice
 
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
 	TMPDIR=$(CURDIR)/$(BUILD)/tmp/$* klayout -b -r $< -rd output=$@ -rd trim=$(BUILD)/gds/trim_array.gds
 
 $(BUILD)/gds/monostable.gds: $(BUILD)/gds/trim_array.gds
+
+# the extracted monostable with its fingers merged, which the macro's transients simulate
+$(BUILD)/merged/monostable.spice: $(BUILD)/gds/monostable.gds $(BUILD)/gds/trim_array.gds flow/merge_fingers.py
+	signoff extract signoff/monostable.toml monostable
+	python3 flow/merge_fingers.py $(BUILD)/extracted/monostable.spice $@
 
 pictures: layout
 	for cell in $(LAYOUT); do klayout -b -r layout/picture.py -rd cell=$$cell; done

@@ -92,14 +92,14 @@ Cases 11 to 14 come from the second review.
      - Not met: the whole macro costs 11 to 14 CPU-seconds a clock, so one ``loop_dc`` run takes
        about 50 CPU-minutes and CI took 384 CPU-minutes (52 minutes on 8 cores); listed in
        ``signoff/pending``
-   * - 11
+   * - 21
      - The macro gave a tester no way to measure the pulse width, so the production trim could not
        be done on silicon
      - serious
      - A buffered ``window_out`` pin. The trim in ``pulse`` and ``loop_dc`` reads its widths
      - Own row ``window_out_skew``: width at ``window_out`` against the DAC window, at most 0.3 %
      - 0.026 % at tt (``pulse``, tt)
-   * - 12
+   * - 22
      - pd rising during a pulse, or a falling clock edge in power-down, left the DAC window open and
        the references loaded through Rdac1 and Rin1
      - serious
@@ -108,7 +108,7 @@ Cases 11 to 14 come from the second review.
        currents in the power-down figure
      - Own row ``powerdown_window`` (window at most 0.1 V in power-down) and ``powerdown_current``
      - 78 nV left on the window, 63 nA in all (``power``, tt)
-   * - 13
+   * - 23
      - ``wakeup`` ended when rst_int fell, so it passed with a stuck OTA or a silent monostable
      - serious
      - The time now ends at the first DAC pulse after rst_int falls, provided its width matches a
@@ -117,7 +117,7 @@ Cases 11 to 14 come from the second review.
      - ``wakeup`` at every corner
      - A running loop at 12.70, 12.71 and 12.70 us, mean common modes within 8 mV of vcm
        (``wakeup``)
-   * - 14
+   * - 24
      - At 85 C and 1.08 V, both inside the specified ranges, the jitter rises to about 107 ps, and no
        corner holds that crossing
      - serious
