@@ -35,7 +35,7 @@ $(BUILD)/gds/monostable.gds: $(BUILD)/gds/trim_array.gds
 
 # the extracted monostable with its fingers merged, which the macro's transients simulate
 $(BUILD)/merged/monostable.spice: $(BUILD)/gds/monostable.gds $(BUILD)/gds/trim_array.gds flow/merge_fingers.py
-	signoff extract signoff/monostable.toml monostable
+	signoff extract flow/extract.toml monostable
 	python3 flow/merge_fingers.py $(BUILD)/extracted/monostable.spice $@
 
 pictures: layout

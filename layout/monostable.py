@@ -28,7 +28,7 @@ PULL_UP = (0.5, 0.13)
 
 # resistors: rppd w, total l, segments
 R_WIDTH = 0.5
-R_TIMING = (480.0, 8)
+R_TIMING = (489.6, 8)
 R_DIVIDER_TOP = (220.775, 6)
 R_DIVIDER_BOTTOM = (368.05, 10)
 

@@ -40,7 +40,7 @@ xb2n window winb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * timing resistor and its switches
 * Series switch at 140 Ohm, under 0.1 % of R, so it cuts the current between pulses without a width error.
 xsw rtop winb vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xr rtop ramp vss rppd w=0.5u l=480u
+xr rtop ramp vss rppd w=0.5u l=489.6u
 * Small short-channel discharge switch: its leakage at 85 C, not its resistance, matters here.
 xdis ramp winb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
