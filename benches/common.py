@@ -54,11 +54,11 @@ def clock_source(node, delay=PERIOD):
             f"rclock {node}_source {node} 1k", f"cclock {node} 0 20f"]
 
 
-def trim_code(session, window, folder, max_step=MAX_STEP):
+def trim_code(session, window, folder, max_step=MAX_STEP, retry=True):
     """Run the code sweep at 27 C and 1.2 V in this session, and return (code, worst error, widths)."""
     session.run(f"alterparam vdd={TRIM_VDD}", "alterparam mode=1", "reset", f"option temp={TRIM_TEMP}",
                 f"save {window}")
-    session.transient("2n", TRIM_STOP, max_step)
+    session.transient("2n", TRIM_STOP, max_step, retry=retry)
     data = folder / "trim_window.txt"
     session.run(f"wrdata {data} {window}")
     from session import read_columns

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
-from session import Session, SpiceError, environment_corner, read_columns
+from session import Session, SpiceError, environment_corner, read_columns, shorter_step
 
 FULL_SCALE = 0.8
 INPUT_FS = 0.4
@@ -68,6 +68,36 @@ def deck(folder, header, netlist, clocks, method):
     return "\n".join(lines) + "\n", vin
 
 
+def sweep(folder, max_step, name):
+    """The trim code from the sweep at 27 C and 1.2 V, in a new ngspice process."""
+    session = Session(folder / "loop.cir", folder / f"{name}.log")
+    try:
+        code, _, _ = trim_code(session, "v(winout)", folder, max_step, retry=False)
+    finally:
+        session.close()
+    return code
+
+
+def loop_run(folder, vin, code, vdd, temp, clocks, max_step, name):
+    """The loop at this corner in a new ngspice process, on the same deck and seed as the trim sweep."""
+    session = Session(folder / "loop.cir", folder / f"{name}.log")
+    try:
+        session.run(f"alterparam vin={vin}")
+        set_code(session, code, vdd, temp)
+        session.run("save v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
+        parts = max(1, clocks // PROGRESS_CLOCKS)
+
+        def progress(part, count):
+            print(f"loop_dc: {clocks * part // count} of {clocks} clocks", file=sys.stderr, flush=True)
+
+        session.transient("5n", clocks * PERIOD, max_step, parts, progress, retry=False)
+        data = folder / f"{name}.txt"
+        session.run(f"wrdata {data} v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
+    finally:
+        session.close()
+    return data
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clocks", type=int, default=272, help="length of the loop run in clock periods")
@@ -80,26 +110,22 @@ def main():
     # Icarus can't be restarted by a reset after a run, so the trim sweep and the loop are two ngspice
     # processes on the same deck and seed, which draw the same mismatch sample.
     print("loop_dc: trim sweep at 27 C and 1.2 V", file=sys.stderr, flush=True)
-    session = Session(folder / "loop.cir", folder / "trim.log")
     try:
-        code, predicted, widths = trim_code(session, "v(winout)", folder, SWEEP_STEP)
-    finally:
-        session.close()
-    session = Session(folder / "loop.cir", folder / "loop.log")
+        code = sweep(folder, SWEEP_STEP, "trim")
+    except SpiceError as error:
+        if "too small" not in str(error):
+            raise
+        print("loop_dc: the trim sweep stalled, so it runs again with a shorter longest step", file=sys.stderr, flush=True)
+        code = sweep(folder, shorter_step(SWEEP_STEP), "trim_retry")
     try:
-        session.run(f"alterparam vin={vin}")
-        set_code(session, code, vdd, temp)
-        session.run("save v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
-        parts = max(1, args.clocks // PROGRESS_CLOCKS)
-
-        def progress(part, count):
-            print(f"loop_dc: {args.clocks * part // count} of {args.clocks} clocks", file=sys.stderr, flush=True)
-
-        session.transient("5n", args.clocks * PERIOD, LOOP_STEP, parts, progress)
-        data = folder / "loop.txt"
-        session.run(f"wrdata {data} v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
-    finally:
-        session.close()
+        data = loop_run(folder, vin, code, vdd, temp, args.clocks, LOOP_STEP, "loop")
+    except SpiceError as error:
+        if "too small" not in str(error):
+            raise
+        shorter = shorter_step(LOOP_STEP)
+        print(f"loop_dc: the loop stalled, so it runs again from the start with a longest step of {shorter} s",
+              file=sys.stderr, flush=True)
+        data = loop_run(folder, vin, code, vdd, temp, args.clocks, shorter, "loop_retry")
 
     time, (dout, ready, window, x1p, x1n, x2p, x2n) = read_columns(data, 7)
     released = measure.crossings(time, ready, vdd / 2, 1)

@@ -13,6 +13,10 @@ vrefhigh vrefp_source 0 {vrefp}
 rrefhigh vrefp_source vrefp 100
 vreflow vrefn_source 0 {vrefn}
 rreflow vrefn_source vrefn 100
+* the chip's decoupling on the references, which also keeps the DAC edges from stalling the simulator
+cdcm vcm 0 10p
+cdrefp vrefp 0 10p
+cdrefn vrefn 0 10p
 * full-scale DC input
 vinplus inp_source 0 {vcm + vin/2}
 rinplus inp_source inp 100

@@ -48,16 +48,17 @@ class Session:
             raise SpiceError(f"ngspice: {bad[0]} (during: {'; '.join(commands)})")
         return "".join(lines)
 
-    def transient(self, step, stop, max_step, parts=1, progress=None):
+    def transient(self, step, stop, max_step, parts=1, progress=None, retry=True):
         """A transient, run in parts so that progress can be reported after each; one that stalls with a
         too small time step is run once more from the start with a longest step three quarters as long,
-        because the stall depends on where the steps fall at a switching edge."""
+        because the stall depends on where the steps fall at a switching edge. A session with a
+        co-simulation can't run twice, so its caller retries in a new session (retry=False)."""
         try:
             return self._transient(step, stop, max_step, parts, progress)
         except SpiceError as error:
-            if "too small" not in str(error):
+            if not retry or "too small" not in str(error):
                 raise
-        shorter = f"{_seconds(max_step) * 0.75:.4g}"
+        shorter = shorter_step(max_step)
         self.log.write(f"* retried with a longest step of {shorter} s\n")
         self.run("delete all")
         return self._transient(step, stop, shorter, parts, progress)
@@ -90,6 +91,11 @@ class Session:
             self.process.stdin.close()
             self.process.wait(timeout=60)
         self.log.close()
+
+
+def shorter_step(max_step):
+    """Three quarters of a longest time step, as ngspice reads it."""
+    return f"{_seconds(max_step) * 0.75:.4g}"
 
 
 def _seconds(text):

@@ -40,11 +40,8 @@ cwinout winout 0 1p
 .control
 save v(pd) v(dout) v(vdd) v(xdut.bias_ok) v(xdut.rst) v(xdut.window) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(vcm)
 
-* The longest step is 20 ns, as in loop_dc: against 5 ns the wake-up time moved by under 1 ns
-* and the run takes a quarter less time.
-
 * first pass finds how long bias_ok takes after pd falls
-tran 5n 12u 0 20n
+tran 5n 12u 0 5n
 meas tran supply find v(vdd) at=11u
 let half = supply/2
 meas tran release0 when v(pd)=half fall=1
@@ -56,7 +53,7 @@ reset
 
 * second pass: bias_ok lands 30 ns after a rising edge of clk, just after the gated clock's edge has
 * reached the synchroniser at every corner, so it waits a whole period
-tran 5n 45u 0 20n
+tran 5n 45u 0 5n
 meas tran supply2 find v(vdd) at=11u
 let half = supply2/2
 meas tran release when v(pd)=half fall=1

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice, both times by reading and arithmetic. The table keeps every
+The plan was reviewed three times, each time by reading and arithmetic. The table keeps every
 finding: the failing case, how serious it is, the fix (or why there is none), the run that covers it
-and what that run gives now. Figures come from the schematic (transistors, estimated wire loads)
-and come from the CI run of commit 69be1f5, naming the bench and the corners that produced them.
-Cases 11 to 14 come from the second review.
+and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
+review of stage 1 and the plan for stages 2 and 3, and 21 to 24 from the cases worked through the
+stage 1 circuits. Unless a row says otherwise, figures come from @CIRUN@, naming the bench and
+the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
+other blocks are schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +94,76 @@ Cases 11 to 14 come from the second review.
      - Not met: the whole macro costs 11 to 14 CPU-seconds a clock, so one ``loop_dc`` run takes
        about 50 CPU-minutes and CI took 384 CPU-minutes (52 minutes on 8 cores); listed in
        ``signoff/pending``
+   * - 11
+     - OTA1's 1/f noise alone (122 uV in band against 25 uV) limits the SNDR to about 67 dB
+     - serious
+     - OTA1 re-sized: a 768u/2u input pair (1536 um2 a device) and split loads, three quarters of the
+       current in long fixed loads on a static bias and a quarter on the CMFB
+     - Own row ``int1_noise``: integrator 1's in-band input noise at every corner
+     - @INT1@
+   * - 12
+     - The CI budget cannot hold the planned additions at the stage 1 cost per run
+     - serious
+     - The width benches take a 5 ns longest step, wake-up and power 20 ns, ``loop_dc`` trapezoidal
+       integration, each checked once against the stricter setting; the analog configurations run
+       beside the macro's. The extracted monostable is simulated with its fingers merged
+     - ``.ci/run`` prints its wall and CPU time; allocation in the README
+     - @CITIME@
+   * - 13
+     - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
+       against transistors) were never run
+     - serious
+     - ``make crossings`` runs each block's shortest bench at nine crossings and writes
+       ``doc/crossings.rst``
+     - ``doc/crossings.rst``
+     - OTA1's DC gain misses 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), and ``wakeup`` gives no
+       figure at two crossings; both listed in ``signoff/pending``
+   * - 14
+     - Jitter 98.4 ps of 100 at 85 C and 1.08 V before layout
+     - serious
+     - A gate capacitor on the comparator's first stage sets its band (decision about 20 ns), the
+       threshold filter is 16 pF, the loads 36u/1u
+     - ``jitter_hot_low_supply`` on the extracted monostable at every corner
+     - @JITHOT@
+   * - 15
+     - The DC mean under mismatch reached 1.71 % FS of 2 %, through OTA1's offset times 6.3
+     - serious
+     - The larger OTA1 pair of case 11
+     - Own row ``ota1_offset`` (30 samples, 3 sigma at most 1.7 mV) and ``dc_mean_mismatch``
+     - @OFFSET@
+   * - 16
+     - The slow corner trims at code 0, so capacitance that layout adds to the ramp has no code left
+     - minor
+     - After extraction the timing resistor was lengthened and the fixed capacitance cut, so both ends
+       keep more than half a code
+     - ``pulse`` prints the code at every corner, extracted
+     - @CODES@
+   * - 17
+     - Delay jitter cannot come from a ``.noise`` run at the rails
+     - minor
+     - Each start-path stage is to be held at its trip point in the model bench
+     - The model bench
+     - Not built yet, listed in ``signoff/pending`` (``model``)
+   * - 18
+     - The monostable comparator kicks its threshold node by about 30 mV as the ramp arrives
+     - minor
+     - The 16 pF threshold filter halves the kick; ``jitter`` prints it as ``kick_mv``
+     - ``jitter`` and the width rows, extracted
+     - @KICK@
+   * - 19
+     - A 58 ns spurious window pulse at ``reltol=1e-3`` was unexplained
+     - minor
+     - Shown numerical: ``pulse`` at ``reltol=1e-3`` at three corners, and with the set pulse eleven
+       times longer, gave no spurious pulse, only widths on the 2 ns grid of the longest step; the
+       trigger latch sets 0.1 to 0.3 ns into a 1.4 to 1.8 ns set pulse. No circuit change
+     - Runs recorded in the failure notes
+     - Every run keeps ``reltol=1e-4``
+   * - 20
+     - A full-scale input drives about 0.84 uA a side into the macro in power-down
+     - minor
+     - Stated in the README; ``power`` prints it as ``input_down_ua``
+     - ``power``
+     - @INPUT@
    * - 21
      - The macro gave a tester no way to measure the pulse width, so the production trim could not
        be done on silicon

@@ -147,7 +147,8 @@ First integrator's CMFB pole under large loads
 With the first integrator OTA's loads enlarged for 1/f noise (24u/12u) and still driven by the CMFB,
 their 5 to 6 pF of gate capacitance put a pole near 300 kHz on the CMFB node, and the common-mode
 phase margin fell to -20 deg at tt. A 1 pF test capacitor on the first sizes' CMFB node alone took the
-margin from 67 to 40 deg.
+margin from 67 to 40 deg. The loads are now split: a large fixed part on a static bias carries three
+quarters of the current, and only a small part with little gate capacitance sits on the CMFB node.
 
 Fixed loads latched the OTA
 ---------------------------
@@ -156,14 +157,35 @@ With fixed loads biased from plain bias units, the ota1 bench settled with both 
 The bench ties the input common mode to the output common mode, as the reset switches do, so the pair
 starved and the loads held the first stage high. A load bias fed by a replica of the input pair
 removed that state, but one of 30 mismatch samples in reset still settled with the outputs at 1.15 V,
-where the replica's source rose above the load bias and the replica stopped feeding it.
+where the replica's source rose above the load bias and the replica stopped feeding it. The load bias
+is now fed by gate devices on inp and inn with a tail of their own, which keep sinking the diode
+current at a high input common mode.
 
 Long input pair above its transition frequency
 ----------------------------------------------
 
 A 96u/16u input pair has an fT of about 2 MHz, below the OTA's 2.3 MHz unity-gain frequency. The
 ota1 bench's loop gain rose back above 0 dB from 13 MHz, and its phase margin passed only because it
-is read at the first crossing.
+is read at the first crossing. Part of that rise came from the bench: it drove the OTA's gates from an
+ideal source, so the pair's input capacitance never loaded the summing nodes. The loop benches now
+inject voltage and current at the loop break and combine them by Tian's formula, print the largest
+loop gain above three times the crossover (own rows ``ota1_late_gain`` and ``ota2_late_gain``), and
+the pair is 768u/2u, the same area at a far higher fT.
+
+CMFB range too narrow for the split loads
+-----------------------------------------
+
+The first split load put 3.5 of the pair's 4 uA in the fixed loads and gave the CMFB a range of
++/-12.5 %. Seven of 30 offset samples sat with their output common mode at 0.96 to 1.12 V, because the
+load bias and the tail mismatch by about 4 % and the tail current rises 11 % at a high input common
+mode. The fixed loads now carry 3 uA and the CMFB part 1 uA, spanning 0 to 2 uA.
+
+Wider CMFB amplifier cost margin
+--------------------------------
+
+Doubling the width of the CMFB amplifier raised the common-mode crossover to 0.36 MHz and took the
+common-mode phase margin at fast to 60.4 deg, because of the pole at the cmfb node. The amplifier is
+back at 2u/2u (65.1 deg at fast).
 
 Faster comparator with more noise
 ---------------------------------
@@ -181,3 +203,64 @@ With 2.5 pF of cmim on o1 and the pair at 0.3 um, the fast corner trimmed at cod
 are both at their high corner in slow, and the smaller kick on vth no longer lengthened the fast
 pulses as much. The o1 capacitor is now a gate capacitor, whose corner runs the other way, the pair
 stays at 0.5 um and the timing resistor is 1.1 % longer. Slow and fast trim at codes 0 and 14 again.
+
+Trim steps uneven after extraction
+----------------------------------
+
+In the first drawn trim array an off bit's floating bottom plate coupled to other bits' plates and
+lines (6 fF between bits 2 and 3), and bottom-plate parasitics did not scale with the bit weight, so the
+code steps read up to 16 % off their mean. A vss shield plane made it worse (25 %). Each bit's units
+now stand in columns of their own, every bottom-plate line runs only under its own bit's plates, and
+every unit has the same via stack and a TM1 stub on each unjoined side. The worst step is 3.7 %.
+
+Ramp and every net in one long channel
+--------------------------------------
+
+The first monostable layout ran every net in one horizontal channel past every device, so the ramp
+carried 255 fF of wiring and most other nets about 200 fF, and the untrimmed width read 18 % long at
+tt (schematic 4.9 %). The comparator pair now sits under the timing capacitor's edge, the channel is
+split in two halves, each track spans only its own pins, and ramp and vth run between grounded
+tracks (59 and 89 fF).
+
+Magic writes every finger as a device
+-------------------------------------
+
+Magic's extraction of the monostable holds 182 MOS devices against the schematic's 48, one for each
+finger, which made a 24-clock run of the whole macro 72 % slower than the schematic. The separate
+single-finger devices also read the pulse 2 % longer than the same fingers merged, because the
+model's finger count sets more than the junctions. ``flow/merge_fingers.py`` joins parallel fingers
+of equal size on the same nets into one device of ng fingers, as the PCell draws it, and every
+configuration simulates that netlist (39 % slower than the schematic on the same 24 clocks). The
+timing resistor was lengthened by 2 % to 489.6 um to keep the trim centred.
+
+Trim range spread by the code step
+----------------------------------
+
+A code step scales with the corner's RC, 3.1 % of the width at slow and 2.1 % at fast, so after
+extraction the slow corner wanted code 1.5 and the fast one 15.8, a spread the sixteen codes do not
+hold. Moving the fixed capacitors shifts both corners by the same number of codes, so the timing
+resistor went from 406.5 um to 480 um over less fixed capacitance (ct2 14.8 um square), which brings
+slow to about code 2.3 and fast to 14.3.
+
+Layout slips caught by DRC and LVS
+----------------------------------
+
+While drawing the three blocks, DRC found Metal2 bars off the 5 nm grid (placed at thirds of a finger),
+stacked-via pads under the minimum metal area (M2.d to M4.d), pSD of the vss tie 0.02 um from the
+pair's gate, and a 16 pF filter plate larger than the kit's largest MIM device (MIM.g), which is now
+two plates. LVS found a divider interleave with 8 segments of each resistor instead of 6 and 10, the
+trim array's switch sources reaching vss only through the substrate, a ramp drop from ct1 that did
+not connect (it now comes from ct2) and shield tracks that shorted the window to vss. Each was
+corrected in the script that draws the block.
+
+Stalls of the extracted macro
+-----------------------------
+
+With the drawn monostable and DAC, the first CI run stopped with "timestep too small" in ``power``
+(on vcm at 6.8 us), in ``wakeup`` at fast (on vcm) and tt (on clk), both with a 20 ns longest step,
+and in one mismatch sample of ``loop_dc``, whose retry in the same session then failed because the
+co-simulated sequencer can't run twice. ``power`` now has the chip's 10 pF decoupling on the references
+as ``wakeup`` has, ``wakeup`` is back on a 5 ns longest step, and ``loop_dc`` retries a stalled sweep
+or loop in a new ngspice process with a longest step three quarters as long. The planted trim-array
+fault's build also rebuilt the monostable's extraction, which the fault breaks, so its build now
+remakes only the trim array.
