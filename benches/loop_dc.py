@@ -78,9 +78,9 @@ def sweep(folder, max_step, name):
     return code
 
 
-def loop_run(folder, vin, code, vdd, temp, clocks, max_step, name):
-    """The loop at this corner in a new ngspice process, on the same deck and seed as the trim sweep."""
-    session = Session(folder / "loop.cir", folder / f"{name}.log")
+def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, name):
+    """The loop at this corner in a new ngspice process, on the trim sweep's netlist and seed."""
+    session = Session(circuit, folder / f"{name}.log")
     try:
         session.run(f"alterparam vin={vin}")
         set_code(session, code, vdd, temp)
@@ -117,15 +117,24 @@ def main():
             raise
         print("loop_dc: the trim sweep stalled, so it runs again with a shorter longest step", file=sys.stderr, flush=True)
         code = sweep(folder, shorter_step(SWEEP_STEP), "trim_retry")
-    try:
-        data = loop_run(folder, vin, code, vdd, temp, args.clocks, LOOP_STEP, "loop")
-    except SpiceError as error:
-        if "too small" not in str(error):
-            raise
-        shorter = shorter_step(LOOP_STEP)
-        print(f"loop_dc: the loop stalled, so it runs again from the start with a longest step of {shorter} s",
-              file=sys.stderr, flush=True)
-        data = loop_run(folder, vin, code, vdd, temp, args.clocks, shorter, "loop_retry")
+    # A stalled loop runs again from the start in a new process, first with gear integration and
+    # then also with a shorter longest step, because a co-simulated session can't run twice.
+    attempts = [(METHOD, LOOP_STEP), (None, LOOP_STEP), (None, shorter_step(LOOP_STEP))]
+    for attempt, (method, max_step) in enumerate(attempts):
+        name = "loop" if attempt == 0 else f"loop_retry{attempt}"
+        if args.strict:
+            method = None
+        if attempt:
+            (folder / f"{name}.cir").write_text(deck(folder, header, netlist, args.clocks, method)[0])
+            print(f"loop_dc: the loop stalled, so it runs again with {method or 'gear'} integration and a "
+                  f"longest step of {max_step}", file=sys.stderr, flush=True)
+        try:
+            data = loop_run(folder, folder / ("loop.cir" if attempt == 0 else f"{name}.cir"), vin, code, vdd,
+                            temp, args.clocks, max_step, name)
+            break
+        except SpiceError as error:
+            if "too small" not in str(error) or attempt == len(attempts) - 1:
+                raise
 
     time, (dout, ready, window, x1p, x1n, x2p, x2n) = read_columns(data, 7)
     released = measure.crossings(time, ready, vdd / 2, 1)

@@ -54,8 +54,9 @@ drives @INPUTUA@ uA a side into the macro through Rin1 and Rdac1 (`power`, tt); 
 
 The crossings that the three corners leave out are in `doc/crossings.rst` (`make crossings`, outside
 CI). There OTA1's DC gain falls below 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), and `wakeup` gives no
-figure at two of the nine crossings. Both are listed in `signoff/pending`, and the crossings ran before
-the monostable was drawn, on its schematic.
+figure at two of the nine crossings. Both are listed in `signoff/pending`. The crossings ran before the
+monostable was drawn, on its schematic without wire estimates and with the shorter timing resistor
+of that time, so its figures there are the schematic's.
 
 ### Run time
 
