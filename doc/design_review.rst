@@ -5,7 +5,7 @@ The plan was reviewed three times, each time by reading and arithmetic. The tabl
 finding: the failing case, how serious it is, the fix (or why there is none), the run that covers it
 and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
 review of stage 1 and the plan for stages 2 and 3, and 21 to 24 from the cases worked through the
-stage 1 circuits. Unless a row says otherwise, figures come from @CIRUN@, naming the bench and
+stage 1 circuits. Unless a row says otherwise, figures come from the clean-clone CI run of commit b2cfd29, naming the bench and
 the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
 other blocks are schematic with estimated wire loads.
 
@@ -28,22 +28,22 @@ other blocks are schematic with estimated wire loads.
        at 27 C and 1.2 V
      - ``width`` at every corner and at both supply and temperature ends; ``pulse`` prints the code
        and the untrimmed error
-     - At most 1.11 % over the three corners and the four supply and temperature ends, 1.17 % in
-       five mismatch samples; codes 6, 0 and 14 at tt, slow and fast (``pulse``)
+     - At most 1.85 % over the three corners and the four supply and temperature ends, 2.06 % in
+       five mismatch samples; codes 7, 2 and 14 at tt, slow and fast, extracted (``pulse``)
    * - 2
      - A 10 uA monostable comparator gives 121 to 184 ps of jitter
      - serious
      - The comparator's input stage carries 36 uA a side while the ramp is near the threshold, and
        the threshold filter is 8 pF
      - ``jitter`` at every corner (estimate from .noise and kT/C)
-     - 73.6, 75.4 and 73.0 ps at tt, slow and fast (``jitter``)
+     - 64.0, 67.4 and 60.8 ps at tt, slow and fast, extracted (``jitter``)
    * - 3
      - In power-down an OTA output at a rail drives 9.5 uA a side through the closed reset switch
      - serious
      - In power-down the second-stage driver gates are pulled to vdd and the sinks and tails are
        held off by a local clamp on nbias, so the outputs float to vcm
      - ``powerdown_current`` with a full-scale input
-     - 63 nA at tt, references and vcm included (``power``, tt)
+     - 114 nA at tt, references and vcm included (``power``, tt)
    * - 4
      - The sequencer's flops draw about 11 nA each from a running clock in power-down, unseen in a
        co-simulation
@@ -69,38 +69,35 @@ other blocks are schematic with estimated wire loads.
      - minor
      - A PMOS series switch (about 140 Ohm) at the vdd end opens between pulses
      - ``active_power``
-     - 104 uW at tt, 150 uW allowed (``power``, tt)
+     - 101 uW at tt, 150 uW allowed (``power``, tt)
    * - 8
      - A single pd release may miss the worst clock phase
      - minor
      - The bench measures the bias_ok delay in a first pass and moves pd so bias_ok lands 30 ns
        after a rising edge
      - ``wakeup`` at every corner
-     - bias_ok lands 33 ns after the clk edge; wake-up 12.70, 12.71 and 12.70 us at tt, slow and
-       fast (``wakeup``)
+     - Wake-up 12.70, 12.71 and 12.70 us at tt, slow and fast (``wakeup``)
    * - 9
      - Leakage of long-channel timing-node switches at 85 C lengthens the pulse
      - minor
      - The discharge switch and the trim array's bottom-plate switches are small short-channel
        devices
      - ``width`` at 85 C
-     - Met at 85 C at every corner, at most 1.05 % (``pulse``)
+     - Met at 85 C at every corner, at most 1.43 %, extracted (``pulse``)
    * - 10
      - CI time had no budget, and a slow ``loop_dc`` could exceed signoff's default 30 minutes
      - minor
      - All 16 trim widths come from one transient, and ``minutes`` of ``loop_dc`` is set from a
        timed 20-clock run of the whole macro
      - CI log
-     - Not met: the whole macro costs 11 to 14 CPU-seconds a clock, so one ``loop_dc`` run takes
-       about 50 CPU-minutes and CI took 384 CPU-minutes (52 minutes on 8 cores); listed in
-       ``signoff/pending``
+     - Not met: 40 minutes and 309 CPU-minutes on 8 cores; see case 12
    * - 11
      - OTA1's 1/f noise alone (122 uV in band against 25 uV) limits the SNDR to about 67 dB
      - serious
      - OTA1 re-sized: a 768u/2u input pair (1536 um2 a device) and split loads, three quarters of the
        current in long fixed loads on a static bias and a quarter on the CMFB
      - Own row ``int1_noise``: integrator 1's in-band input noise at every corner
-     - @INT1@
+     - 17.2, 16.6 and 17.9 uV at tt, slow and fast (``int1_noise``); 20.4 uV at most at the crossings
    * - 12
      - The CI budget cannot hold the planned additions at the stage 1 cost per run
      - serious
@@ -108,7 +105,7 @@ other blocks are schematic with estimated wire loads.
        integration, each checked once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - @CITIME@
+     - Not met: 40 minutes and 309 CPU-minutes on 8 cores; listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
        against transistors) were never run
@@ -124,20 +121,20 @@ other blocks are schematic with estimated wire loads.
      - A gate capacitor on the comparator's first stage sets its band (decision about 20 ns), the
        threshold filter is 16 pF, the loads 36u/1u
      - ``jitter_hot_low_supply`` on the extracted monostable at every corner
-     - @JITHOT@
+     - 82.0, 83.8 and 79.2 ps at tt, slow and fast, extracted (``jitter`` at 85 C and 1.08 V)
    * - 15
      - The DC mean under mismatch reached 1.71 % FS of 2 %, through OTA1's offset times 6.3
      - serious
      - The larger OTA1 pair of case 11
      - Own row ``ota1_offset`` (30 samples, 3 sigma at most 1.7 mV) and ``dc_mean_mismatch``
-     - @OFFSET@
+     - 3 sigma 0.41 mV (``ota1_offset``, 30 samples); ``dc_mean_mismatch`` 0.45 and 0.58 % FS in samples 1 and 2, sample 3 stalled in the simulator (README, run time)
    * - 16
      - The slow corner trims at code 0, so capacitance that layout adds to the ramp has no code left
      - minor
      - After extraction the timing resistor was lengthened and the fixed capacitance cut, so both ends
        keep more than half a code
      - ``pulse`` prints the code at every corner, extracted
-     - @CODES@
+     - Codes 7, 2 and 14 at tt, slow and fast, extracted (``pulse``)
    * - 17
      - Delay jitter cannot come from a ``.noise`` run at the rails
      - minor
@@ -149,7 +146,7 @@ other blocks are schematic with estimated wire loads.
      - minor
      - The 16 pF threshold filter halves the kick; ``jitter`` prints it as ``kick_mv``
      - ``jitter`` and the width rows, extracted
-     - @KICK@
+     - 13.8, 8.8 and 19.8 mV at tt, slow and fast, extracted; width rows at most 1.85 % (``pulse``)
    * - 19
      - A 58 ns spurious window pulse at ``reltol=1e-3`` was unexplained
      - minor
@@ -163,14 +160,14 @@ other blocks are schematic with estimated wire loads.
      - minor
      - Stated in the README; ``power`` prints it as ``input_down_ua``
      - ``power``
-     - @INPUT@
+     - 0.86 uA a side at tt (``power``)
    * - 21
      - The macro gave a tester no way to measure the pulse width, so the production trim could not
        be done on silicon
      - serious
      - A buffered ``window_out`` pin. The trim in ``pulse`` and ``loop_dc`` reads its widths
      - Own row ``window_out_skew``: width at ``window_out`` against the DAC window, at most 0.3 %
-     - 0.026 % at tt (``pulse``, tt)
+     - 0.026, 0.035 and 0.011 % at tt, slow and fast, extracted (``pulse``)
    * - 22
      - pd rising during a pulse, or a falling clock edge in power-down, left the DAC window open and
        the references loaded through Rdac1 and Rin1
@@ -179,7 +176,7 @@ other blocks are schematic with estimated wire loads.
        clock does. ``power`` asserts pd a quarter into a pulse and counts the vrefp, vrefn and vcm
        currents in the power-down figure
      - Own row ``powerdown_window`` (window at most 0.1 V in power-down) and ``powerdown_current``
-     - 78 nV left on the window, 63 nA in all (``power``, tt)
+     - 76 nV left on the window, 114 nA in all (``power``, tt)
    * - 23
      - ``wakeup`` ended when rst_int fell, so it passed with a stuck OTA or a silent monostable
      - serious
@@ -187,13 +184,11 @@ other blocks are schematic with estimated wire loads.
        settled pulse within 2 %, both OTAs' mean input and output common modes stay within 60 mV of
        vcm, the states stay bounded and dout toggles in the twelve clocks after it
      - ``wakeup`` at every corner
-     - A running loop at 12.70, 12.71 and 12.70 us, mean common modes within 8 mV of vcm
-       (``wakeup``)
+     - A running loop at 12.70, 12.71 and 12.70 us (``wakeup``)
    * - 24
      - At 85 C and 1.08 V, both inside the specified ranges, the jitter rises to about 107 ps, and no
        corner holds that crossing
      - serious
      - The comparator current and the threshold filter were sized at that condition
      - Own row ``jitter_hot_low_supply`` at every corner
-     - 97.4, 98.4 and 93.9 ps at tt, slow and fast (``jitter`` at 85 C and 1.08 V), under 2 % to
-       spare
+     - 82.0, 83.8 and 79.2 ps at tt, slow and fast, extracted (``jitter`` at 85 C and 1.08 V)

@@ -37,7 +37,7 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 ## Results
 
-The figures below are printed by the named bench of `signoff run signoff/lecmono.toml` in @CIRUN@,
+The figures below are printed by the named bench of `signoff run signoff/lecmono.toml` in the clean-clone CI run of commit b2cfd29 (an empty HOME, an otherwise idle 8-core machine),
 at the corners tt (tt, 1.2 V, 27 C), slow (ss, rppd and cmim wcs, 1.08 V, -20 C) and fast (ff, bcs,
 1.32 V, 85 C). Rows with supply and temperature in parentheses ran at the four ends of both ranges at
 each corner. The monostable (with its trim array inside) and the DAC are simulated as extracted from
@@ -46,11 +46,32 @@ loads. The loop model, the sequencer's own bench and its flow are not built yet.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-@TABLE@
+| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.52 | 0.67 | 0.11 | `loop_dc` |
+| Same, mismatch samples 1 and 2 at tt (sample 3 stalled, see below) | at most 2 % FS | 0.45, 0.58 | | | `loop_dc` |
+| Peak swing x1 / x2, differential | | 0.39 / 0.20 V | 0.33 / 0.16 V | 0.48 / 0.30 V | `loop_dc` |
+| Pulse width error, trimmed (1.08 to 1.32 V, -20 to 85 C), *extracted* | at most 3 % | 1.76 | 1.85 | 1.05 | `pulse` |
+| Same, 5 mismatch samples at tt, *extracted* | at most 3 % | at most 2.06 | | | `pulse` |
+| Trim code chosen, *extracted* | | 7 | 2 | 14 | `pulse` |
+| Untrimmed width error (code 8, 27 C, 1.2 V), *extracted* | reported | 1.7 | 20.7 | 16.2 | `pulse` |
+| Width at window_out against the DAC window, *extracted* | at most 0.3 % | 0.03 | 0.04 | 0.01 | `pulse` |
+| Pulse-width jitter (estimate from .noise and kT/C), *extracted* | at most 100 ps | 64.0 | 67.4 | 60.8 | `jitter` |
+| Same at 85 C and 1.08 V, *extracted* | at most 100 ps | 82.0 | 83.8 | 79.2 | `jitter` |
+| Threshold kick as the ramp arrives, *extracted* | | 13.8 mV | 8.8 mV | 19.8 mV | `jitter` |
+| OTA1 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 80.8 / 93.5 / 67.8 | 81.9 / 93.6 / 71.0 | 77.4 / 91.2 / 65.1 | `ota1` |
+| OTA2 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 70.7 / 107.6 / 67.8 | 72.2 / 105.6 / 68.4 | 68.3 / 106.6 / 66.1 | `ota2` |
+| OTA1 / OTA2 loop gain above 3 x crossover | at most 0 dB | -7.7 / -5.0 | -8.2 / -5.7 | -8.2 / -5.3 | `ota1`, `ota2` |
+| First integrator noise at the input, 7.8 Hz to 2 kHz | at most 25 uV | 17.2 | 16.6 | 17.9 | `int1_noise` |
+| OTA1 input-referred offset, 3 sigma of 30 samples | at most 1.7 mV | 0.41 | | | `ota1_offset` |
+| Bias start-up to 90 % | at most 8 us | 1.68 | 1.74 | 1.62 | `bias_start` |
+| Wake-up to a running loop | at most 20 us | 12.70 | 12.71 | 12.70 | `wakeup` |
+| Active power | at most 150 uW | 100.9 | | | `power` |
+| Power-down current, references and vcm included | at most 200 nA | 114 | | | `power` |
+| DAC window left in power-down | at most 0.1 V | 76 nV | | | `power` |
+| SNDR at -6 dBFS (model) | at least 74 dB | not built | | | |
 
 The jitter is an estimate from `.noise` and kT/C at each corner, because ngspice has no periodic noise
 analysis. In power-down the closed DAC window holds the resistors at vcm, so a full-scale input still
-drives @INPUTUA@ uA a side into the macro through Rin1 and Rdac1 (`power`, tt); no row limits it.
+drives 0.86 uA a side into the macro through Rin1 and Rdac1 (`power`, tt); no row limits it.
 
 The crossings that the three corners leave out are in `doc/crossings.rst` (`make crossings`, outside
 CI). There OTA1's DC gain falls below 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), and `wakeup` gives no
@@ -60,7 +81,84 @@ of that time, so its figures there are the schematic's.
 
 ### Run time
 
-@RUNTIME@
+The CI run above took 40 minutes of wall time and 309 CPU-minutes, against a budget of 30 minutes and
+150 CPU-minutes on 8 cores, so `ci-time` stays in `signoff/pending`. The six `loop_dc` runs of the
+whole macro take most of it. The measured column sums the run times of each bench's runs (one ngspice
+thread each, from the start and end times of their files in that run); the allocation is the plan for
+this stage and the next.
+
+| Bench or step | Runs | Allocation, CPU-minutes | Measured, minutes |
+|---|---|---|---|
+| `loop_dc` (trim sweep, 272 clocks of the macro) | 6 | 72 | 223 |
+| `pulse` | 35 | 20 | 37 |
+| `jitter` | 6 | 8 | 18 |
+| `wakeup` | 3 | 6 | 25 |
+| `power` | 1 | 2 | 6 |
+| `ota1`, `ota2`, `int1_noise`, `bias_start` | 12 | 2 | 2 |
+| `ota1_offset` | 30 | 2 | 2 |
+| drawn blocks' configurations (DRC, LVS, extraction, rows) and faults | | 8 | 4 |
+| build and tests | | 2 | 1 |
+| model bench, model in `loop_dc`, logic bench, flow, model fault (next stage) | | 28 | not built |
+| total | | 150 | 309 (CPU) |
+
+A 24-clock run of the whole macro at tt took 167 CPU-seconds on the schematic, 287 with Magic's
+extraction of the monostable and 232 with its fingers merged, on a machine shared with other
+simulations. Every change of simulator setting was checked once against the stricter setting at tt:
+
+| Change | Compared with | Result | Used |
+|---|---|---|---|
+| width transients at a 5 ns longest step | 2 ns | widths within 0.03 %, a third less time | yes |
+| `power` at 20 ns | 5 ns | active power 0.3 %, power-down current 0.01 %, a third less time | yes |
+| `wakeup` at 20 ns | 5 ns | same wake-up time on the schematic, but stalls on the extracted macro | no |
+| `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
+| `pulse` with trapezoidal integration | gear | one trimmed width 0.23 % off | no |
+| `chgtol` of 1e-13 and 1e-12 | 1e-14 | widths 0.5 % off, or on the 2 ns step grid | no |
+| clock gate in transistors, flops co-simulated | whole sequencer co-simulated | the same time points, 13 % more time | no |
+
+In that CI run mismatch sample 3 of `loop_dc` stopped with "timestep too small" at 173 us, also on its
+retry with a shorter step, so `dc_mean_mismatch` had no value there and the run ended SIGNOFF FAIL.
+`loop_dc` now runs a stalled loop again with gear integration before it shortens the step; that
+change was committed after that run, and no whole CI run has been made with it.
+
+## Drawn blocks
+
+The DAC, the trim array and the monostable are drawn by KLayout scripts on the kit's PCells
+(`layout/`, `make layout`, pictures in `doc/` by `make pictures`). Each has a sign-off configuration
+of its own for DRC, LVS, extraction and one row on the extracted netlist (figures from the CI run of
+commit b2cfd29). In `signoff/lecmono.toml` the monostable, with the trim array inside its layout, and
+the DAC are simulated as extracted. Magic writes each finger of a multi-finger device as a device of
+its own, so `flow/merge_fingers.py` joins parallel fingers back into the PCell's ng-finger devices, and
+both the monostable's own configuration and the macro's simulate that netlist.
+
+| Block | Area | Row on the extracted netlist | tt | slow | fast |
+|---|---|---|---|---|---|
+| dac | 704 um2 | vcm switch on-resistance, at most 3000 Ohm | 652 | 2080 | 457 |
+| trim_array | 3889 um2 | worst code step against the mean, at most 10 % | 3.36 | 3.09 | 3.70 |
+| monostable | 33867 um2 | width error at code 8, 27 C and 1.2 V, -18.9 to 21.6 % | 1.72 | 20.78 | -15.64 |
+
+In the trim array each bit's units stand in columns of their own (bit 2 on the left, bit 3 in the
+two middle columns, bits 1 and 0 with the free slot on the right), inside a ring of grounded dummies.
+An off bit's bottom plate floats, so any coupling between two bits' plates or lines moves the code
+steps. Every bottom-plate line therefore runs only under its own bit's plates to a switch outside the
+ring, and bit 1 leaves upwards so that it never passes under bit 0. Every unit has the same via stack
+and a TM1 stub on each side that is not joined to a neighbour, so that each bit's plate parasitic
+grows with its unit count.
+
+The monostable's comparator pair sits under the right edge of ct2, with ct1, ct2 and the trim array
+to its left and the threshold capacitors and divider to its right, so ramp and vth rise straight from
+the pair into their plates. The channel between the N and P rows is split in two halves (N devices
+reach the lower one, P devices the upper one), and every track spans only its own pins. Ramp and vth
+run on the lowest tracks with a grounded track above each. The band capacitor (xcb) stands right of
+the pair, with its gate strap dropping onto the o1 track. Because one 16 pF plate would exceed the
+kit's largest MIM device (MIM.g, 5625 um2), cf2 is drawn as two halves of 52.68 um by 63.2 um.
+Extracted, ramp carries 59 fF of wiring, vth 89 fF (mostly the fringe of the large filter plates),
+o1 51 fF, and no other signal net more than 77 fF (nbias).
+
+The trim range is set by the timing resistor (489.6 um in eight segments) and the fixed timing
+capacitors (23.7 and 14.8 um square). The code steps are about 3 % of the width at the slow corner and
+2 % at the fast one, so a longer resistor with less fixed capacitance was needed to bring the spread
+between the corners inside the sixteen codes. At 27 C and 1.2 V the width crosses T/4 near code 2.3 at
+the slow corner and code 14.3 at the fast one.
 
 ## Commands
 
@@ -70,7 +168,7 @@ that everything that failed is on the pending list, `signoff/pending`.
 
 The main job, the whole transistor loop at the typical corner, trimmed, with +0.4 FS DC at its input.
 It prints its progress (the trim sweep, then every 16 clocks of 272), and at the end the trim code,
-the peak integrator swings and the sinc2 mean over 256 clocks. It takes @LOOPTIME@:
+the peak integrator swings and the sinc2 mean over 256 clocks. It takes about 30 minutes (the tt run of `loop_dc` in the CI run above):
 
     python3 -m pip install -r requirements.txt && make loop
 
