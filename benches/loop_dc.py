@@ -105,7 +105,8 @@ def main():
     args = parser.parse_args()
     folder, header, netlist = signoff_files()
     vdd, temp = environment_corner()
-    text, vin = deck(folder, header, netlist, args.clocks, None if args.strict else METHOD)
+    first = None if args.strict else METHOD
+    text, vin = deck(folder, header, netlist, args.clocks, first)
     (folder / "loop.cir").write_text(text)
     # Icarus can't be restarted by a reset after a run, so the trim sweep and the loop are two ngspice
     # processes on the same deck and seed, which draw the same mismatch sample.
@@ -119,11 +120,9 @@ def main():
         code = sweep(folder, shorter_step(SWEEP_STEP), "trim_retry")
     # A stalled loop runs again from the start in a new process, first with gear integration and
     # then also with a shorter longest step, because a co-simulated session can't run twice.
-    attempts = [(METHOD, LOOP_STEP), (None, LOOP_STEP), (None, shorter_step(LOOP_STEP))]
+    attempts = [(first, LOOP_STEP)] + ([(None, LOOP_STEP)] if first else []) + [(None, shorter_step(LOOP_STEP))]
     for attempt, (method, max_step) in enumerate(attempts):
         name = "loop" if attempt == 0 else f"loop_retry{attempt}"
-        if args.strict:
-            method = None
         if attempt:
             (folder / f"{name}.cir").write_text(deck(folder, header, netlist, args.clocks, method)[0])
             print(f"loop_dc: the loop stalled, so it runs again with {method or 'gear'} integration and a "

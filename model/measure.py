@@ -3,12 +3,18 @@
 import numpy as np
 
 
-def crossings(time, value, level, direction):
-    """Times where value crosses level, rising (+1) or falling (-1), linearly interpolated."""
+def _waveform(time, value):
+    """Time and value as float arrays of one matching length, two points or more."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
         raise ValueError("a waveform needs matching time and value arrays of two or more points")
+    return time, value
+
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, rising (+1) or falling (-1), linearly interpolated."""
+    time, value = _waveform(time, value)
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise ValueError("the waveform holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
@@ -78,10 +84,7 @@ def slope_at(time, value, when, half_span=2e-9):
 
 def change(time, value, before, after):
     """How far a waveform moves from one time to a later one, both inside the waveform."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise ValueError("a waveform needs matching time and value arrays of two or more points")
+    time, value = _waveform(time, value)
     if not before < after:
         raise ValueError("the change is read forward in time")
     if before < time[0] or after > time[-1]:
