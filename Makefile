@@ -25,7 +25,7 @@ $(BUILD)/sequencer.vvp: rtl/sequencer.sv
 # drawn blocks; every KLayout run keeps the PCells' temporary files apart
 LAYOUT := dac trim_array monostable
 
-layout: $(LAYOUT:%=$(BUILD)/gds/%.gds) $(BUILD)/merged/monostable.spice
+layout: $(LAYOUT:%=$(BUILD)/gds/%.gds) $(BUILD)/merged/monostable.spice $(BUILD)/merged/dac.spice
 
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(BUILD)/gds $(BUILD)/tmp/$*
@@ -33,10 +33,14 @@ $(BUILD)/gds/%.gds: layout/%.py
 
 $(BUILD)/gds/monostable.gds: $(BUILD)/gds/trim_array.gds
 
-# the extracted monostable with its fingers merged, which the macro's transients simulate
+# the extracted monostable and DAC with their fingers merged, which the macro's transients simulate
 $(BUILD)/merged/monostable.spice: $(BUILD)/gds/monostable.gds $(BUILD)/gds/trim_array.gds flow/merge_fingers.py
 	signoff extract flow/extract.toml monostable
 	python3 flow/merge_fingers.py $(BUILD)/extracted/monostable.spice $@
+
+$(BUILD)/merged/dac.spice: $(BUILD)/gds/dac.gds flow/merge_fingers.py
+	signoff extract flow/extract.toml dac
+	python3 flow/merge_fingers.py $(BUILD)/extracted/dac.spice $@
 
 pictures: layout
 	for cell in $(LAYOUT); do klayout -b -r layout/picture.py -rd cell=$$cell; done
