@@ -16,12 +16,13 @@ xtail tail nbias vss vss sg13_lv_nmos w=18u l=2u ng=9 as=6.12p ad=6.12p ps=42.12
 xcas1 stage1p cascode drainp vss sg13_lv_nmos w=24u l=2u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
 xcas2 stage1n cascode drainn vss sg13_lv_nmos w=24u l=2u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
 
-* cascode bias, a unit through a replica diode and 150 kOhm into the tail
-* The input pair keeps about 0.15 V across it, tied to the tail, so it follows vcm and the corners.
+* cascode bias, a unit through a replica diode and 125 kOhm into the tail
+* The input pair keeps about 0.12 V across it, tied to the tail, so it follows vcm and the corners.
+* A larger drop would leave too little for the cascodes at 85 C and 1.08 V.
 * The unit times the bias block's resistor is PTAT, so the drop moves only with temperature.
 xcbias cascode pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcdiode cascode cascode cshift vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcshift cshift tail vss rppd w=0.5u l=295.1u
+xcshift cshift tail vss rppd w=0.5u l=245.88u
 
 * fixed loads, 6 fingers against 4 of their diode, 3 uA of the pair's 4 uA
 * L = 20u for their 1/f noise. Their gate sits on the static node pload, away from the CM loop.
@@ -47,8 +48,10 @@ xcmload2 stage1n cmfb vdd vdd sg13_lv_pmos w=8u l=10u ng=2 as=2.72p ad=2.72p ps=
 
 * second stage, 12 units a side
 * It must deliver the DAC pulses, about 4.5 uA a side through C1. L = 0.5u on the driver for a high second pole.
-xdrive1 outp stage1p vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-xdrive2 outn stage1n vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* W = 60u keeps the driver's gate-source voltage low, which lifts stage1p and leaves the input cascodes
+* their headroom at 85 C and 1.08 V. A wider driver squeezes the loads at the fast corner.
+xdrive1 outp stage1p vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
+xdrive2 outn stage1n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
 xsink1 outp nbias vss vss sg13_lv_nmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
 xsink2 outn nbias vss vss sg13_lv_nmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
 
