@@ -20,6 +20,11 @@ PROGRESS_CLOCKS = 16
 # clock. Against gear at tt it moved the sinc2 mean by 0.012 % FS and the loop's pulse width by
 # 0.016 %. The latch clock gate that flips under it is in the co-simulated sequencer here.
 METHOD = "trap"
+# ngspice cuts the truncation error tolerance trtol from 7 to 1 in any circuit with XSPICE devices,
+# here the co-simulated sequencer and its bridges, so the loop took its steps at a seventh of the
+# tolerance of every other bench. At 2 the loop at tt takes 13 % less time; above that the trigger
+# latch of the monostable can settle to its reset state before the comparator resets it.
+LOOP_TRTOL = 2
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 
 
@@ -78,10 +83,12 @@ def sweep(folder, max_step, name):
     return code
 
 
-def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, name):
+def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, trtol, name):
     """The loop at this corner in a new ngspice process, on the trim sweep's netlist and seed."""
     session = Session(circuit, folder / f"{name}.log")
     try:
+        if trtol:
+            session.run(f"set xtrtol={trtol}")
         session.run(f"alterparam vin={vin}")
         set_code(session, code, vdd, temp)
         session.run("save v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
@@ -106,6 +113,7 @@ def main():
     folder, header, netlist = signoff_files()
     vdd, temp = environment_corner()
     first = None if args.strict else METHOD
+    trtol = None if args.strict else LOOP_TRTOL
     text, vin = deck(folder, header, netlist, args.clocks, first)
     (folder / "loop.cir").write_text(text)
     # Icarus can't be restarted by a reset after a run, so the trim sweep and the loop are two ngspice
@@ -118,8 +126,9 @@ def main():
             raise
         print("loop_dc: the trim sweep stalled, so it runs again with a shorter longest step", file=sys.stderr, flush=True)
         code = sweep(folder, shorter_step(SWEEP_STEP), "trim_retry")
-    # A stalled loop runs again from the start in a new process, first with gear integration and
-    # then also with a shorter longest step, because a co-simulated session can't run twice.
+    # A stalled loop runs again from the start in a new process, first with gear integration at
+    # ngspice's own tolerance and then also with a shorter longest step, because a co-simulated
+    # session can't run twice.
     attempts = [(first, LOOP_STEP)] + ([(None, LOOP_STEP)] if first else []) + [(None, shorter_step(LOOP_STEP))]
     for attempt, (method, max_step) in enumerate(attempts):
         name = "loop" if attempt == 0 else f"loop_retry{attempt}"
@@ -129,7 +138,7 @@ def main():
                   f"longest step of {max_step}", file=sys.stderr, flush=True)
         try:
             data = loop_run(folder, folder / ("loop.cir" if attempt == 0 else f"{name}.cir"), vin, code, vdd,
-                            temp, args.clocks, max_step, name)
+                            temp, args.clocks, max_step, trtol if attempt == 0 else None, name)
             break
         except SpiceError as error:
             if "too small" not in str(error) or attempt == len(attempts) - 1:

@@ -264,3 +264,25 @@ as ``wakeup`` has, ``wakeup`` is back on a 5 ns longest step, and ``loop_dc`` re
 or loop in a new ngspice process with a longest step three quarters as long. The planted trim-array
 fault's build also rebuilt the monostable's extraction, which the fault breaks, so its build now
 remakes only the trim array.
+
+The loop ran at a seventh of the usual truncation tolerance
+-----------------------------------------------------------
+
+ngspice lowers ``trtol`` from 7 to 1 in any circuit that holds an XSPICE device, and ``loop_dc`` holds
+the co-simulated sequencer and its bridges, so its loop took its steps at a seventh of the tolerance
+of ``pulse``, ``wakeup`` and ``power``. That is why ``trtol`` seemed to change nothing in the loop, and
+why a stand-in without co-simulation halved its points. ngspice's variable ``xtrtol`` sets the value
+instead. With larger values the trigger latch of the monostable sometimes settles to its reset state
+within one step, about 11 ns before the comparator would reset it, so one pulse in ten to twenty comes
+out 2.4 % short. In 48-clock runs of the whole macro at tt this happened at ``xtrtol`` 3 and 7 (and at
+``reltol=3e-4``, and under gear as well as trap), and never at 2 in 41 pulses. The loop therefore runs
+at ``xtrtol=2`` and its trim sweep at ngspice's own value. The latch is not racing in the circuit: the
+comparator's output is still low in the step where it flips.
+
+Longer steps in the trim sweep
+------------------------------
+
+The code sweep at 27 C and 1.2 V costs most of every ``pulse`` and ``jitter`` run. With a 20 ns
+longest step instead of 5 ns, two of its sixteen pulses came out 2.6 and 3.4 % short by the same latch
+flip, and the trim picked code 8 instead of 7. At 10 ns the widths moved by up to 0.5 % at code 15. The
+sweep stays at 5 ns.

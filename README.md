@@ -111,6 +111,9 @@ simulations. Every change of simulator setting was checked once against the stri
 | `power` at 20 ns | 5 ns | active power 0.3 %, power-down current 0.01 %, a third less time | yes |
 | `wakeup` at 20 ns | 5 ns | same wake-up time on the schematic, but stalls on the extracted macro | no |
 | `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
+| `loop_dc`'s loop at `xtrtol=2` (ngspice sets `trtol` to 1 with XSPICE devices) | gear at `trtol` 1 | sinc2 mean 0.012 % FS, loop width 0.014 %, 13 % less time than trapezoidal at 1 | yes |
+| `loop_dc`'s loop at `xtrtol` 3 or 7 | `xtrtol=2` | one pulse in ten to twenty 2.4 % short (trigger latch flips), up to 35 % less time | no |
+| trim sweep at a 10 or 20 ns longest step | 5 ns | widths 0.5 % off at code 15 (10 ns), two short pulses and another code (20 ns) | no |
 | `pulse` with trapezoidal integration | gear | one trimmed width 0.23 % off | no |
 | `chgtol` of 1e-13 and 1e-12 | 1e-14 | widths 0.5 % off, or on the 2 ns step grid | no |
 | clock gate in transistors, flops co-simulated | whole sequencer co-simulated | the same time points, 13 % more time | no |
@@ -127,8 +130,9 @@ The DAC, the trim array and the monostable are drawn by KLayout scripts on the k
 of its own for DRC, LVS, extraction and one row on the extracted netlist (figures from the CI run of
 commit b2cfd29). In `signoff/lecmono.toml` the monostable, with the trim array inside its layout, and
 the DAC are simulated as extracted. Magic writes each finger of a multi-finger device as a device of
-its own, so `flow/merge_fingers.py` joins parallel fingers back into the PCell's ng-finger devices, and
-both the monostable's own configuration and the macro's simulate that netlist.
+its own, so `flow/merge_fingers.py` joins parallel fingers back into the PCell's ng-finger devices
+(182 into 48 in the monostable, 56 into 32 in the DAC), and both blocks' own configurations and the
+macro's simulate those netlists.
 
 | Block | Area | Row on the extracted netlist | tt | slow | fast |
 |---|---|---|---|---|---|
