@@ -264,3 +264,42 @@ as ``wakeup`` has, ``wakeup`` is back on a 5 ns longest step, and ``loop_dc`` re
 or loop in a new ngspice process with a longest step three quarters as long. The planted trim-array
 fault's build also rebuilt the monostable's extraction, which the fault breaks, so its build now
 remakes only the trim array.
+
+Wake-up stalled at ff, 1.32 V and -20 C
+---------------------------------------
+
+At the crossing of ff MOS with typical passives at 1.32 V and -20 C, ``wakeup`` stopped with "timestep
+too small" on vcm, at 11.24 us in its first transient (at 3.33 us on the schematic monostable). We
+found no race in the circuit there. At the last accepted point the comparator output had only begun to
+rise and the trigger latch had not moved, and the step fell from about 1 ns to 1e-20 s at that one
+point. 100 Newton iterations a step (``itl4``) did not help. The first transient passed that edge with
+``reltol=1e-5``, and with vcm driven straight from its source. With a 2 ns longest step it stopped
+instead in the clock gate at a falling clock edge (8.79 us). Putting the reference decoupling behind 2
+Ohm let this crossing through, but then the crossing of ss MOS with bcs passives at 1.08 V and -20 C
+stopped at 7.81 us on pd, and the same deck started without its first transient passed that point. The
+same circuit as a command bench, whose netlist differs from the deck's only in the order of its
+subcircuits, stalled at slow (12.71 us as a deck in the CI run of commit b2cfd29) at 15.63 us on clk
+and, with a 3.75 ns step, at 9.77 us on vcm. The stall is numerical and moves with the time grid, so
+the circuit is unchanged. ``wakeup`` is now a command bench (``benches/wakeup.py`` on the circuit in
+``benches/wakeup.sp``), and a transient that stalls runs again in the same session with a longest step
+of 3.75 ns, then 2.8 ns. Its criteria for a running loop are those of the deck, and its time limit is
+30 minutes to leave room for two stalls. At this crossing the second try reads 12.69 us, and at slow
+the third reads 12.71 us.
+
+First pulse after release read 2.2 % off at ss, bcs and -20 C
+--------------------------------------------------------------
+
+At ss MOS with bcs rppd and cmim, 1.08 V and -20 C, the crossings reported no running loop, because
+the first DAC pulse after release read 2.2 % off the pulse eight clocks later. That run used the
+schematic monostable and a 20 ns longest step. Repeated that way, the widths keep jumping between
+389.2 ns and 380 to 382 ns long after start-up, depending on where the steps fall at the comparator's
+trip, and the later pulse happened to be a short one. With the extracted monostable the same 20 ns
+step gave 0.002 %.
+
+The monostable itself settles well before release. In the macro at this crossing, with the 5 ns step,
+the pulses after pd falls read 264.9, 389.5, 406.2, 408.2 and 408.5 ns against a settled 408.54 ns.
+They follow the threshold filter, the slowest part (vth 0.438, 0.643, 0.669, 0.672 and 0.673 V
+against 0.67285 V). nbias is within 0.6 mV of its final value from the first pulse on, and the trim
+array's open bottom plates do not move. The integrators are released about 11.7 us after pd falls, at
+the seventh pulse, and that pulse is within 0.012 % of the settled one (12.71 us to a running loop),
+so the circuit is unchanged.
