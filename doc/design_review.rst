@@ -113,8 +113,9 @@ other blocks are schematic with estimated wire loads.
      - ``make crossings`` runs each block's shortest bench at nine crossings and writes
        ``doc/crossings.rst``
      - ``doc/crossings.rst``
-     - OTA1's DC gain misses 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), listed in
-       ``signoff/pending``. ``wakeup`` reads 12.69 and 12.71 us at the two crossings where it gave no
+     - OTA1's DC gain missed 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB); with a wider driver and a
+       smaller cascode bias drop ``ota1`` reads 69.0 to 71.6 dB there (``signoff sim`` at those four
+       crossings). ``wakeup`` reads 12.69 and 12.71 us at the two crossings where it gave no
        figure (a numerical stall now retried, and the 20 ns step of that run)
    * - 14
      - Jitter 98.4 ps of 100 at 85 C and 1.08 V before layout

@@ -74,12 +74,15 @@ analysis. In power-down the closed DAC window holds the resistors at vcm, so a f
 drives 0.86 uA a side into the macro through Rin1 and Rdac1 (`power`, tt); no row limits it.
 
 The crossings that the three corners leave out are in `doc/crossings.rst` (`make crossings`, outside
-CI). There OTA1's DC gain falls below 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), which is listed in
-`signoff/pending`. The crossings ran before the monostable was drawn, on its schematic without wire
-estimates and with the shorter timing resistor of that time, so its figures there are the schematic's.
-In that run `wakeup` gave no figure at two crossings. Run again with `signoff sim` on the extracted
-monostable, it reads 12.69 us at ff MOS, 1.32 V and -20 C and 12.71 us at ss MOS with bcs passives,
-1.08 V and -20 C (both causes are in `doc/failures.rst`).
+CI). The crossings ran before the monostable was drawn, on its schematic without wire estimates and
+with the shorter timing resistor of that time, so its figures there are the schematic's, and before
+the two repairs below; `make crossings` has not been run since. In that run OTA1's DC gain fell below
+60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), because its input cascodes ran out of headroom. With a
+wider second-stage driver and a smaller cascode bias drop, `ota1` run with `signoff sim` at the four
+crossings concerned reads 69.0 to 71.6 dB, and 74.5 to 83.8 dB at the three corners. `wakeup` gave no
+figure at two crossings. Run again with `signoff sim` on the extracted monostable, it reads 12.69 us at
+ff MOS, 1.32 V and -20 C and 12.71 us at ss MOS with bcs passives, 1.08 V and -20 C (both causes are in
+`doc/failures.rst`).
 
 ### Run time
 
