@@ -4,8 +4,8 @@ Design review
 The plan was reviewed three times, each time by reading and arithmetic. The table keeps every
 finding: the failing case, how serious it is, the fix (or why there is none), the run that covers it
 and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
-review of stage 1 and the plan for stages 2 and 3, and 21 to 24 from the cases worked through the
-stage 1 circuits. Unless a row says otherwise, figures come from the clean-clone CI run of commit b2cfd29, naming the bench and
+review of stage 1 and the plan for stages 2 and 3, 21 to 24 from the cases worked through the
+stage 1 circuits, and 25 from the wake-up runs at the crossings. Unless a row says otherwise, figures come from the clean-clone CI run of commit b2cfd29, naming the bench and
 the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
 other blocks are schematic with estimated wire loads.
 
@@ -105,7 +105,9 @@ other blocks are schematic with estimated wire loads.
        integration, each checked once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 40 minutes and 309 CPU-minutes on 8 cores; listed as ``ci-time`` in ``signoff/pending``
+     - Not met: 72 minutes and 365 CPU-minutes on 8 cores in the run of commit c15abe6 (three loops
+       stalled and restarted, and trial runs shared the machine), 40 and 309 in that of b2cfd29;
+       listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
        against transistors) were never run
@@ -194,3 +196,13 @@ other blocks are schematic with estimated wire loads.
      - The comparator current and the threshold filter were sized at that condition
      - Own row ``jitter_hot_low_supply`` at every corner
      - 82.0, 83.8 and 79.2 ps at tt, slow and fast, extracted (``jitter`` at 85 C and 1.08 V)
+   * - 25
+     - bias_ok rises 26 to 47 ns after pd falls at every corner, long before the bias current has
+       settled. Only the sequencer's six counted clocks (11.7 us against a bias that settles in
+       1.7 us) keep the integrators in reset long enough
+     - moderate
+     - Open: the detector is to be traced and mended, so that bias_ok marks the bias as up.
+       ``bias_start`` takes the later of the current's 90 % point and bias_ok's last rise, so it
+       does not show the early edge
+     - ``wakeup`` (traces of bias_ok against the bias current), ``bias_start``
+     - Seen in the ``wakeup`` runs at tt, slow, fast and two crossings; the circuit is unchanged

@@ -274,10 +274,15 @@ of ``pulse``, ``wakeup`` and ``power``. That is why ``trtol`` seemed to change n
 why a stand-in without co-simulation halved its points. ngspice's variable ``xtrtol`` sets the value
 instead. With larger values the trigger latch of the monostable sometimes settles to its reset state
 within one step, about 11 ns before the comparator would reset it, so one pulse in ten to twenty comes
-out 2.4 % short. In 48-clock runs of the whole macro at tt this happened at ``xtrtol`` 3 and 7 (and at
-``reltol=3e-4``, and under gear as well as trap), and never at 2 in 41 pulses. The loop therefore runs
-at ``xtrtol=2`` and its trim sweep at ngspice's own value. The latch is not racing in the circuit: the
-comparator's output is still low in the step where it flips.
+out 2.4 % short. In 48-clock runs of the whole macro at tt this happened under trap at ``xtrtol`` 3
+and 7 and at ``reltol=3e-4``, and under gear at 7, but not under trap at 2 or gear at 3 (41 pulses
+each). The latch is not racing in the circuit: the comparator's output is still low in the step where
+it flips. The loop runs under trap at ``xtrtol=2``, which agreed with gear at 1 within 0.012 % FS at tt, and its
+trim sweep at ngspice's own value. After OTA1's driver was widened, three of the six loops of the CI
+run of commit c15abe6 stopped with "timestep too small" under trap (at 236, 371 and 378 us) and ran
+again from the start under gear, which nearly doubled their time. Gear at ``xtrtol=3``, tried on all
+six loops while that run was finishing, stalled as well (fast, at 267 us), so the stalls are not
+trap's alone. They are now the largest cost of CI, and remain open.
 
 Longer steps in the trim sweep
 ------------------------------

@@ -37,7 +37,7 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 ## Results
 
-The figures below are printed by the named bench of `signoff run signoff/lecmono.toml` in the clean-clone CI run of commit b2cfd29 (an empty HOME, an otherwise idle 8-core machine),
+The figures below are printed by the named bench of `signoff run signoff/lecmono.toml` in the clean-clone CI run of commit c15abe6 (an empty HOME, 8 cores),
 at the corners tt (tt, 1.2 V, 27 C), slow (ss, rppd and cmim wcs, 1.08 V, -20 C) and fast (ff, bcs,
 1.32 V, 85 C). Rows with supply and temperature in parentheses ran at the four ends of both ranges at
 each corner. The monostable (with its trim array inside) and the DAC are simulated as extracted from
@@ -46,9 +46,9 @@ loads. The loop model, the sequencer's own bench and its flow are not built yet.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.52 | 0.67 | 0.11 | `loop_dc` |
-| Same, mismatch samples 1 and 2 at tt (sample 3 stalled, see below) | at most 2 % FS | 0.45, 0.58 | | | `loop_dc` |
-| Peak swing x1 / x2, differential | | 0.39 / 0.20 V | 0.33 / 0.16 V | 0.48 / 0.30 V | `loop_dc` |
+| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.55 | 0.67 | 0.13 | `loop_dc` |
+| Same, mismatch samples 1 to 3 at tt | at most 2 % FS | 0.42, 0.60, 0.77 | | | `loop_dc` |
+| Peak swing x1 / x2, differential | | 0.39 / 0.21 V | 0.33 / 0.16 V | 0.47 / 0.29 V | `loop_dc` |
 | Pulse width error, trimmed (1.08 to 1.32 V, -20 to 85 C), *extracted* | at most 3 % | 1.76 | 1.85 | 1.05 | `pulse` |
 | Same, 5 mismatch samples at tt, *extracted* | at most 3 % | at most 2.06 | | | `pulse` |
 | Trim code chosen, *extracted* | | 7 | 2 | 14 | `pulse` |
@@ -57,14 +57,14 @@ loads. The loop model, the sequencer's own bench and its flow are not built yet.
 | Pulse-width jitter (estimate from .noise and kT/C), *extracted* | at most 100 ps | 64.0 | 67.4 | 60.8 | `jitter` |
 | Same at 85 C and 1.08 V, *extracted* | at most 100 ps | 82.0 | 83.8 | 79.2 | `jitter` |
 | Threshold kick as the ramp arrives, *extracted* | | 13.8 mV | 8.8 mV | 19.8 mV | `jitter` |
-| OTA1 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 80.8 / 93.5 / 67.8 | 81.9 / 93.6 / 71.0 | 77.4 / 91.2 / 65.1 | `ota1` |
+| OTA1 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 82.7 / 102.1 / 68.8 | 83.8 / 101.3 / 71.9 | 74.5 / 99.0 / 66.3 | `ota1` |
 | OTA2 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 70.7 / 107.6 / 67.8 | 72.2 / 105.6 / 68.4 | 68.3 / 106.6 / 66.1 | `ota2` |
-| OTA1 / OTA2 loop gain above 3 x crossover | at most 0 dB | -7.7 / -5.0 | -8.2 / -5.7 | -8.2 / -5.3 | `ota1`, `ota2` |
+| OTA1 / OTA2 loop gain above 3 x crossover | at most 0 dB | -5.7 / -5.0 | -5.9 / -5.7 | -5.8 / -5.3 | `ota1`, `ota2` |
 | First integrator noise at the input, 7.8 Hz to 2 kHz | at most 25 uV | 17.2 | 16.6 | 17.9 | `int1_noise` |
-| OTA1 input-referred offset, 3 sigma of 30 samples | at most 1.7 mV | 0.41 | | | `ota1_offset` |
+| OTA1 input-referred offset, 3 sigma of 30 samples | at most 1.7 mV | 0.54 | | | `ota1_offset` |
 | Bias start-up to 90 % | at most 8 us | 1.68 | 1.74 | 1.62 | `bias_start` |
 | Wake-up to a running loop | at most 20 us | 12.70 | 12.71 | 12.70 | `wakeup` |
-| Active power | at most 150 uW | 100.9 | | | `power` |
+| Active power | at most 150 uW | 100.8 | | | `power` |
 | Power-down current, references and vcm included | at most 200 nA | 114 | | | `power` |
 | DAC window left in power-down | at most 0.1 V | 76 nV | | | `power` |
 | SNDR at -6 dBFS (model) | at least 74 dB | not built | | | |
@@ -86,25 +86,28 @@ ff MOS, 1.32 V and -20 C and 12.71 us at ss MOS with bcs passives, 1.08 V and -2
 
 ### Run time
 
-The CI run above took 40 minutes of wall time and 309 CPU-minutes, against a budget of 30 minutes and
-150 CPU-minutes on 8 cores, so `ci-time` stays in `signoff/pending`. The six `loop_dc` runs of the
-whole macro take most of it. The measured column sums the run times of each bench's runs (one ngspice
-thread each, from the start and end times of their files in that run); the allocation is the plan for
-this stage and the next.
+The CI run above took 72 minutes of wall time and 365 CPU-minutes, against a budget of 30 minutes and
+150 CPU-minutes on 8 cores, so `ci-time` stays in `signoff/pending`. Three of its six `loop_dc` loops
+stopped with "timestep too small" under trapezoidal integration and ran again from the start under
+gear, and from its 32nd minute six trial `loop_dc` runs shared the machine, so its time is not that of
+an idle machine. The measured column sums the run times of each bench's runs in that run (one ngspice
+thread each, from the start and end times of their files); the allocation is the plan for this stage
+and the next. The clean-clone run of commit b2cfd29 on an idle machine took 40 minutes and 309
+CPU-minutes (`loop_dc` 223).
 
 | Bench or step | Runs | Allocation, CPU-minutes | Measured, minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro) | 6 | 72 | 223 |
+| `loop_dc` (trim sweep, 272 clocks of the macro) | 6 | 72 | 308 |
 | `pulse` | 35 | 20 | 37 |
-| `jitter` | 6 | 8 | 18 |
-| `wakeup` | 3 | 6 | 25 |
-| `power` | 1 | 2 | 6 |
+| `jitter` | 6 | 8 | 26 |
+| `wakeup` | 3 | 6 | 32 |
+| `power` | 1 | 2 | 10 |
 | `ota1`, `ota2`, `int1_noise`, `bias_start` | 12 | 2 | 2 |
 | `ota1_offset` | 30 | 2 | 2 |
 | drawn blocks' configurations (DRC, LVS, extraction, rows) and faults | | 8 | 4 |
 | build and tests | | 2 | 1 |
 | model bench, model in `loop_dc`, logic bench, flow, model fault (next stage) | | 28 | not built |
-| total | | 150 | 309 (CPU) |
+| total | | 150 | 365 (CPU) |
 
 A 24-clock run of the whole macro at tt took 167 CPU-seconds on the schematic, 287 with Magic's
 extraction of the monostable and 232 with its fingers merged, on a machine shared with other
@@ -123,10 +126,9 @@ simulations. Every change of simulator setting was checked once against the stri
 | `chgtol` of 1e-13 and 1e-12 | 1e-14 | widths 0.5 % off, or on the 2 ns step grid | no |
 | clock gate in transistors, flops co-simulated | whole sequencer co-simulated | the same time points, 13 % more time | no |
 
-In that CI run mismatch sample 3 of `loop_dc` stopped with "timestep too small" at 173 us, also on its
-retry with a shorter step, so `dc_mean_mismatch` had no value there and the run ended SIGNOFF FAIL.
-`loop_dc` now runs a stalled loop again with gear integration before it shortens the step; that
-change was committed after that run, and no whole CI run has been made with it.
+The stalls are now the largest cost: a stalled loop restarts from its first clock. Gear at
+`xtrtol=3`, tried on all six loops during that run, stalled once as well (fast, at 267 us), so it was
+not taken.
 
 ## Drawn blocks
 
