@@ -330,3 +330,12 @@ against 0.67285 V). nbias is within 0.6 mV of its final value from the first pul
 array's open bottom plates do not move. The integrators are released about 11.7 us after pd falls, at
 the seventh pulse, and that pulse is within 0.012 % of the settled one (12.71 us to a running loop),
 so the circuit is unchanged.
+
+Kit clock gate unknown under Icarus 12
+--------------------------------------
+
+Compiled with Icarus Verilog 12.0, the sequencer's reset test read gclk as x from the start and the
+sequencer never released. Icarus 12 does not support the timing checks of the kit's Verilog models,
+and it leaves the delayed inputs that they drive (delayed_CLK and delayed_GATE of sg13g2_lgcp_1)
+undriven, which it reports only among its warnings at compile time. Icarus 13 connects them to the
+cell's inputs. The logic bench reads the versions of iverilog and vvp and stops with a message below 13.

@@ -42,7 +42,8 @@ at the corners tt (tt, 1.2 V, 27 C), slow (ss, rppd and cmim wcs, 1.08 V, -20 C)
 1.32 V, 85 C). Rows with supply and temperature in parentheses ran at the four ends of both ranges at
 each corner. The monostable (with its trim array inside) and the DAC are simulated as extracted from
 their layouts, marked *extracted*; the other blocks are transistor schematics with estimated wire
-loads. The loop model, the sequencer's own bench and its flow are not built yet.
+loads. The loop model and the sequencer's flow are not built yet, and the sequencer's logic bench
+(see Commands) came after that run.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -186,6 +187,22 @@ the peak integrator swings and the sinc2 mean over 256 clocks. It takes about 30
 The tests of the trim routine and of the measurements:
 
     python3 -m pip install -r requirements.txt && make test
+
+The sequencer's logic bench, `logic` in `signoff/lecmono.toml` (`benches/logic.py`), compiles the RTL
+with the kit's Verilog models in Icarus Verilog 13 and runs two testbenches in about a second:
+
+    signoff sim signoff/lecmono.toml logic --corner tt
+
+`benches/sequencer_tb.sv` compares gclk, ready and rst_int with a reference model of the release, in
+which ready rises on the sixth gated clock edge after pd is low and bias_ok high (two synchroniser
+flops, then four counted clocks). It moves pd and bias_ok at six phases of the clock, with short pulses
+on both, a late bias_ok and 4000 random changes from a fixed seed, and prints the mismatches as
+`failures`. `benches/sequencer_reset_tb.sv` resets one sequencer by pd and another by a low bias_ok,
+and counts the outputs that read x or z during and after the reset as `unknown_outputs`. Both rows
+allow 0. The clock gate's latch has no reset, so the reset test starts the clock low. From a clock
+that starts high, gclk is unknown up to its first falling edge, while every flop is held in reset. The
+planted fault `tests/faults/sequencer_release_three.patch` releases on the third counted clock and
+must fail `logic_bench`.
 
 CI (`.ci/run`) builds the sequencer and the layouts, runs the tests and `signoff run` on every
 configuration in `signoff/` side by side, and prints its wall and CPU time. `make layout` draws the
