@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer layout pictures test loop crossings clean
+.PHONY: all sequencer layout pictures test loop crossings flow clean
 
 all: sequencer layout
 
@@ -59,6 +59,10 @@ loop: sequencer
 # each block's shortest bench at the crossings the corners leave out, outside CI
 crossings: sequencer layout
 	python3 benches/crossings.py
+
+# the sequencer through the stock OpenROAD flow into build/flow, about a CPU-minute
+flow:
+	flow/run.sh $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

@@ -330,3 +330,11 @@ against 0.67285 V). nbias is within 0.6 mV of its final value from the first pul
 array's open bottom plates do not move. The integrators are released about 11.7 us after pd falls, at
 the seventh pulse, and that pulse is within 0.012 % of the settled one (12.71 us to a running loop),
 so the circuit is unchanged.
+
+Sequencer core too narrow for the power grid
+--------------------------------------------
+
+The first run of the sequencer through the OpenROAD flow sized its core from a utilization of 20 %,
+which gave a core 41.76 um wide for 359 um2 of cells. The platform's power grid stopped the flow with
+PDN-0185, because its TopMetal1 straps take 40 um of pattern at an offset of 13.6 um. The core is now
+set to 60.48 um square (126 sites by 16 rows) in the flow's configuration.

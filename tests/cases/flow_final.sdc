@@ -1,0 +1,5 @@
+create_clock -name clk -period 1953.1249 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_load -pin_load 0.0200 [get_ports {ready}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500

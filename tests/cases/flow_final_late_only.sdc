@@ -1,0 +1,3 @@
+create_clock -name clk -period 1953.1249 [get_ports {clk}]
+set_propagated_clock [get_clocks {clk}]
+set_timing_derate -late 1.0500

@@ -42,7 +42,8 @@ at the corners tt (tt, 1.2 V, 27 C), slow (ss, rppd and cmim wcs, 1.08 V, -20 C)
 1.32 V, 85 C). Rows with supply and temperature in parentheses ran at the four ends of both ranges at
 each corner. The monostable (with its trim array inside) and the DAC are simulated as extracted from
 their layouts, marked *extracted*; the other blocks are transistor schematics with estimated wire
-loads. The loop model, the sequencer's own bench and its flow are not built yet.
+loads. The loop model and the sequencer's own bench are not built yet. The sequencer's flow has a
+section of its own below.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -171,10 +172,34 @@ capacitors (23.7 and 14.8 um square). The code steps are about 3 % of the width 
 between the corners inside the sixteen codes. At 27 C and 1.2 V the width crosses T/4 near code 2.3 at
 the slow corner and code 14.3 at the fast one.
 
+## Sequencer through OpenROAD
+
+The sequencer also runs through the stock OpenROAD flow on the kit's ihp-sg13g2 platform, from the
+RTL to a routed layout (`flow/config.mk`, constraints in `flow/sequencer.sdc`, `make flow` into
+`build/flow/`). Its GDS is not used by the analog layout yet. The flow times the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners in one run, with derates of 0.95 early and 1.05 late, and the
+bench `flow` reads the worst slack of both corners after routing and the detailed router's violations.
+pd is timed as changing at most half a period after a rising clock edge, so that the clock gate's
+enable keeps its setup and hold check, and bias_ok, which enters the synchroniser, keeps only a bound
+of one period. rst_int and ready have half a period outside, and gclk, the clock itself, only a load.
+
+The figures below are from `signoff sim signoff/lecmono.toml flow --corner tt`, which took 50 s of
+wall time and 58.5 CPU-seconds with two OpenROAD threads. The setup slack is that large because the
+clock runs at 512 kHz. The cells take 396 um2, but the platform's power grid needs a core of at
+least 53.6 um, so the core is 60.48 um square. The clock gate drives the five flops and the gclk port
+buffer directly, so the tree builder inserts no buffer.
+
+| Row | Limit | slow | fast | Worst path |
+|---|---|---|---|---|
+| Setup slack after routing | at least 0 ns | 975.65 | 976.19 | the ready flop to rst_int against its output delay, slow |
+| Hold slack after routing | at least 0 ns | 0.171 | 0.069 | pd to the clock gate's enable, fast |
+| Detailed-route violations | 0 | 0 | | |
+
 ## Commands
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys and the IHP SG13G2
-kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
+kit under `$PDK_ROOT`, and the bench `flow` needs OpenROAD-flow-scripts under `$FLOW_HOME` (by
+default `/opt/orfs/flow`). Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list, `signoff/pending`.
 
 The main job, the whole transistor loop at the typical corner, trimmed, with +0.4 FS DC at its input.
@@ -207,7 +232,7 @@ exactly this way before they measure.
 |---|---|
 | `spice/` | one block a file: bias, ota1, ota2, integrator, comparator, dac, monostable, trim_array, lecmono |
 | `rtl/` | the sequencer |
-| `flow/` | synthesis of the sequencer to kit cells and its SPICE netlist, the monostable's extraction and finger merge |
+| `flow/` | synthesis of the sequencer to kit cells and its SPICE netlist, its OpenROAD flow configuration and constraints, the monostable's extraction and finger merge |
 | `layout/` | KLayout scripts of the DAC, the trim array and the monostable |
 | `benches/` | ngspice decks and the command benches' scripts |
 | `model/` | the trim routine and the measurements the benches use |
