@@ -339,3 +339,11 @@ sequencer never released. Icarus 12 does not support the timing checks of the ki
 and it leaves the delayed inputs that they drive (delayed_CLK and delayed_GATE of sg13g2_lgcp_1)
 undriven, which it reports only among its warnings at compile time. Icarus 13 connects them to the
 cell's inputs. The logic bench reads the versions of iverilog and vvp and stops with a message below 13.
+
+Sequencer core too narrow for the power grid
+--------------------------------------------
+
+The first run of the sequencer through the OpenROAD flow sized its core from a utilization of 20 %,
+which gave a core 41.76 um wide for 359 um2 of cells. The platform's power grid stopped the flow with
+PDN-0185, because its TopMetal1 straps take 40 um of pattern at an offset of 13.6 um. The core is now
+set to 60.48 um square (126 sites by 16 rows) in the flow's configuration.
