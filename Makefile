@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer layout pictures test loop crossings clean
+.PHONY: all sequencer layout pictures test loop crossings sweep clean
 
 all: sequencer layout
 
@@ -59,6 +59,10 @@ loop: sequencer
 # each block's shortest bench at the crossings the corners leave out, outside CI
 crossings: sequencer layout
 	python3 benches/crossings.py
+
+# the loop model around its nominal values, outside CI
+sweep:
+	python3 -m model.sweep doc/sweep.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -330,3 +330,14 @@ against 0.67285 V). nbias is within 0.6 mV of its final value from the first pul
 array's open bottom plates do not move. The integrators are released about 11.7 us after pd falls, at
 the seventh pulse, and that pulse is within 0.012 % of the settled one (12.71 us to a running loop),
 so the circuit is unchanged.
+
+Loop overload near full scale
+-----------------------------
+
+In the loop model at its nominal values, V2 stays within 0.43 V at the sampling edges up to -1 dBFS,
+but closer to full scale it runs away (0.64 V at -0.5 dBFS, 4.8 V at 0 dBFS), and the SNDR falls from
+72.9 dB at -1 dBFS to 44.3 dB at 0 dBFS. A sine whose peaks reach full scale asks the single-bit
+loop for the same decision at every clock near its peaks, which the loop can't give, so the second
+integrator winds up, and in the circuit OTA2 would clip. This is the second-order loop's own limit and
+the circuit is unchanged. The largest input that keeps 74 dB in the model is about -1.5 dBFS
+(76.5 dB), so the datasheet must give that, not the full scale of the ports table, as the input range.

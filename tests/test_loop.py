@@ -51,7 +51,8 @@ def jitter_snr(model, seeds=4, **jitter):
 
 
 def width_jitter_formula(relative):
-    # Oliaei and Aboushady, section 3.1 (7); Kulka, section 3.2
+    # "Jitter effects in continuous-time sigma-delta modulators with delayed return-to-zero feedback",
+    # section 3.1, equation 7, and "Sampling jitter in audio A/D converters", section 3.2
     return 10 * np.log10(HALF_SCALE ** 2 * OSR / (2 * relative ** 2))
 
 
@@ -63,13 +64,13 @@ def test_first_order_width_jitter_matches_the_formula():
 
 
 def test_second_order_width_jitter_is_white_too(nominal):
-    # Oliaei and Aboushady, section 3.2: width jitter reaches the output unshaped
+    # width jitter reaches the output unshaped ("Jitter effects ...", section 3.2)
     snr = jitter_snr(nominal, width_jitter=0.02 * QUARTER)
     assert snr == pytest.approx(width_jitter_formula(0.02), abs=1.0)
 
 
 def test_first_order_loop_ignores_delay_jitter():
-    # the sampled first-order state sees only the pulse's area (Oliaei and Aboushady, section 2.1)
+    # the sampled first-order state sees only the pulse's area ("Jitter effects ...", section 2.1)
     model = FirstOrderLoop.nominal()
     clean = loop.run(model, HALF_SCALE, 4096, tone_hz=TONE)
     late = loop.run(model.replace(delay_jitter=0.1 * QUARTER), HALF_SCALE, 4096, tone_hz=TONE, seed=3)
@@ -117,7 +118,7 @@ def test_dt_loop_response_is_n_plus_one():
 @pytest.mark.parametrize("alpha, beta, k1, k2", [
     (0.0, 1.0, 1.0, 1.5),   # Candy's NRZ loop
     (0.5, 0.75, 4.0, 6.5),  # ours
-    (0.5, 0.9, 2.5, 4.25),  # Oliaei and Aboushady, section 3
+    (0.5, 0.9, 2.5, 4.25),  # "Jitter effects ...", section 3
 ])
 def test_coefficients_from_the_pulse_response(alpha, beta, k1, k2):
     assert recovered_coefficients(alpha, beta) == pytest.approx([k1, k2], abs=1e-9)

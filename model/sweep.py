@@ -1,0 +1,192 @@
+"""Sweeps of the loop model around its nominal values, written as a reStructuredText table page."""
+
+import math
+import sys
+import time
+
+import numpy as np
+
+from model import measure, spectrum
+from model.loop import PERIOD, Loop, run
+
+CLOCKS = 2 ** 16
+OSR = 128
+LEVEL_DB = -6.0
+SNDR_LIMIT = 74.0
+DC_LEVEL = 0.4
+DC_CLOCKS = 1024
+TONE = spectrum.coherent_tone(CLOCKS, PERIOD)
+FAILED = "failed: "
+
+
+def measure_tone(model, level_db=LEVEL_DB, seed=0):
+    bits, states = run(model, 10 ** (level_db / 20), CLOCKS, tone_hz=TONE, seed=seed, states=True)
+    result = spectrum.sndr(bits, model.period, TONE, full_scale=model.full_scale)
+    return result, np.abs(states).max(axis=0)
+
+
+def decibels(value):
+    return f"{value:.1f}" if math.isfinite(value) else "none"
+
+
+def guarded(row):
+    """A row's cells, or the error that stopped it."""
+    try:
+        return row()
+    except (ValueError, FloatingPointError) as error:
+        return [f"{FAILED}{error}"]
+
+
+def level_rows(nominal):
+    rows = []
+    for level_db in (-80, -70, -60, -50, -40, -30, -20, -10, -6, -3, -2, -1.5, -1, -0.5, 0):
+        def row(level_db=level_db):
+            result, peaks = measure_tone(nominal, level_db)
+            return [f"{level_db}", f"{result.sndr_db:.1f}", decibels(result.noise_dbfs),
+                    decibels(result.distortion_dbfs), f"{peaks[0]:.3f}", f"{peaks[1]:.3f}"]
+        rows.append(guarded(row))
+    return rows
+
+
+def jitter_rows(nominal, quantisation_db):
+    rows = []
+    for jitter_ps in (0, 50, 100, 200, 500, 1000, 2000):
+        def row(jitter_ps=jitter_ps):
+            relative = jitter_ps * 1e-12 / nominal.pulse_width
+            amplitude = 10 ** (LEVEL_DB / 20)
+            # white jitter noise (Oliaei and Aboushady, "Jitter effects in continuous-time sigma-delta
+            # modulators with delayed return-to-zero feedback", section 3.1) plus the ideal loop's
+            jitter_db = 10 * math.log10(amplitude ** 2 * OSR / (2 * relative ** 2)) if relative else math.inf
+            expected = -10 * math.log10(10 ** (-quantisation_db / 10) + 10 ** (-jitter_db / 10))
+            result, _ = measure_tone(nominal.replace(width_jitter=jitter_ps * 1e-12))
+            return [f"{jitter_ps}", f"{result.sndr_db:.1f}", decibels(jitter_db), f"{expected:.1f}",
+                    "yes" if result.sndr_db >= SNDR_LIMIT else "no"]
+        rows.append(guarded(row))
+    return rows
+
+
+def delay_jitter_rows(nominal):
+    rows = []
+    for jitter_ns in (0, 1, 10, 30, 60):
+        def row(jitter_ns=jitter_ns):
+            result, _ = measure_tone(nominal.replace(delay_jitter=jitter_ns * 1e-9))
+            return [f"{jitter_ns}", f"{result.sndr_db:.1f}", "yes" if result.sndr_db >= SNDR_LIMIT else "no"]
+        rows.append(guarded(row))
+    return rows
+
+
+def width_rows(nominal):
+    rows = []
+    for error_percent in (-20, -10, -5, -3, 0, 3, 5, 10, 20):
+        def row(error_percent=error_percent):
+            model = nominal.replace(pulse_width=nominal.pulse_width * (1 + error_percent / 100))
+            result, _ = measure_tone(model)
+            mean = measure.sinc2_mean(run(model, DC_LEVEL, DC_CLOCKS))
+            return [f"{error_percent:+d}", f"{result.sndr_db:.1f}", f"{mean:.4f}",
+                    f"{DC_LEVEL / (1 + error_percent / 100):.4f}",
+                    "yes" if result.sndr_db >= SNDR_LIMIT else "no"]
+        rows.append(guarded(row))
+    return rows
+
+
+def gain_rows(nominal, quantisation_db):
+    rows = []
+    for gain_db in (20, 30, 40, 50, 60, 70, 80):
+        def row(gain_db=gain_db):
+            model = nominal.replace(gain1=10 ** (gain_db / 20), gain2=10 ** (gain_db / 20))
+            # the NTF's zeros sit at the poles of the leaky integrators
+            poles = np.exp(-np.array([model.leak1, model.leak2]) * model.period)
+            delay = np.exp(-2j * np.pi * np.arange(1, CLOCKS // (2 * OSR) + 1) / CLOCKS)
+            leaky = np.abs((1 - poles[0] * delay) * (1 - poles[1] * delay)) ** 2
+            loss = 10 * np.log10(leaky.mean() / (np.abs(1 - delay) ** 4).mean())
+            result, _ = measure_tone(model)
+            mean = measure.sinc2_mean(run(model, DC_LEVEL, DC_CLOCKS))
+            return [f"{gain_db}", f"{result.sndr_db:.1f}", f"{quantisation_db - loss:.1f}", f"{mean:.4f}",
+                    "yes" if result.sndr_db >= SNDR_LIMIT else "no"]
+        rows.append(guarded(row))
+    return rows
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + rows:
+        if len(cells) < len(header):
+            cells = cells + [""] * (len(header) - len(cells))
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(lines) + "\n"
+
+
+def page(nominal):
+    ideal, _ = measure_tone(nominal)
+    quantisation_db = ideal.sndr_db
+    tone = f"{TONE:.4f} Hz ({round(TONE * CLOCKS * PERIOD)} cycles)"
+    return f"""Model sweeps
+============
+
+This page is generated by ``make sweep`` (``python3 -m model.sweep``) from the loop model, so any
+change belongs in ``model/sweep.py``. Each row is one run of the nominal loop (ideal OTAs, no noise,
+jitter or offset, width T/4) with one value changed, over {CLOCKS} clocks with a tone of
+{tone} at {LEVEL_DB:.0f} dBFS unless the table says otherwise. The SNDR is taken from the
+Blackman-Harris spectrum over the 2 kHz band (``model/spectrum.py``). From one tone bin or start phase to another the
+ideal loop's figure moves by about 1.5 dB either way, so smaller steps between rows mean nothing. The
+macro's SNDR row asks for at least {SNDR_LIMIT:.0f} dB at -6 dBFS with every impairment present, so
+the 74 dB column only shows whether one effect alone leaves that margin. A row that could not run
+gives its error instead.
+
+Input level
+-----------
+
+The peaks are the largest differential states at the sampling edges, not between them. The model
+clips nothing, so near 0 dBFS, where the loop overloads, V2 runs away instead of clipping at OTA2's
+output. At small inputs the noiseless loop makes idle tones that raise its in-band noise, which the
+first integrator's own noise masks in the circuit.
+
+{table(["Level, dBFS", "SNDR, dB", "Noise, dBFS", "Distortion, dBFS", "Peak V1 at edges, V",
+        "Peak V2 at edges, V"], level_rows(nominal))}
+Pulse-width jitter
+------------------
+
+The expected SNDR adds the white jitter noise of "Jitter effects in continuous-time sigma-delta
+modulators with delayed return-to-zero feedback" (section 3.1, equation 7) to the ideal loop's
+{quantisation_db:.1f} dB.
+
+{table(["Width jitter, ps rms", "SNDR, dB", "Jitter alone, dB", "Expected, dB", "74 dB"],
+       jitter_rows(nominal, quantisation_db))}
+Pulse-delay jitter
+------------------
+
+{table(["Delay jitter, ns rms", "SNDR, dB", "74 dB"], delay_jitter_rows(nominal))}
+Width error
+-----------
+
+The DC mean is the sinc2 mean of the last 255 of {DC_CLOCKS} decisions at +{DC_LEVEL} FS, expected
+at {DC_LEVEL} (T/4)/width.
+
+{table(["Width error, %", "SNDR, dB", "DC mean", "Expected DC mean", "74 dB"], width_rows(nominal))}
+OTA gain
+--------
+
+Both OTAs have the gain of the row. The expected SNDR moves the ideal loop's {quantisation_db:.1f} dB by
+the in-band noise of NTF zeros at the leaky integrators' poles.
+
+{table(["Gain, dB", "SNDR, dB", "Expected, dB", "DC mean at +0.4 FS", "74 dB"], gain_rows(nominal, quantisation_db))}"""
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m model.sweep OUTPUT.rst")
+    start = time.process_time()
+    text = page(Loop.nominal())
+    with open(argv[1], "w") as stream:
+        stream.write(text)
+    print(f"sweep: wrote {argv[1]} in {time.process_time() - start:.0f} CPU-seconds")
+
+    # the page keeps a failed row, and the command still fails
+    failed = text.count(FAILED)
+    if failed:
+        raise SystemExit(f"sweep: {failed} rows could not run")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -171,6 +171,71 @@ capacitors (23.7 and 14.8 um square). The code steps are about 3 % of the width 
 between the corners inside the sixteen codes. At 27 C and 1.2 V the width crosses T/4 near code 2.3 at
 the slow corner and code 14.3 at the fast one.
 
+## Loop model
+
+The loop model (`model/loop.py`) runs the loop from its circuit elements, so that the SNDR rows take
+seconds where a transistor run takes hours. Each integrator is the per-side active-RC circuit:
+
+    V1' = Vin/(Rin1 C1) - d dac_level/(Rdac1 C1) - leak1 V1
+    V2' = (V1 + n2)/(Rin2 C2) - d dac_level/(Rdac2 C2) - leak2 V2
+    leak_i = (1/Rin_i + 1/Rdac_i)/(A_i C_i)
+
+The comparator decides sign(V2 - offset) at each rising edge, and d is that decision (+1 or -1) from
+pulse_start to pulse_start + pulse_width after the edge and 0 otherwise. Between these events the
+states are solved exactly with matrix exponentials, the tone riding along as a sine and cosine state,
+so the model has no time step. The first integrator's noise is referred to the input and the second
+one's adds to V1. Both are held for a clock at a time and shaped in the FFT of the record to
+white^2 + flicker^2/f, and the jitter is drawn for each pulse. Every draw comes from numpy's generator
+with the run's seed.
+
+A run takes the loop and returns the decisions, 0 or 1, at the edges after the integrators are
+released from reset:
+
+    from model.loop import Loop, run
+    loop = Loop.from_json("corner.json")
+    bits = run(loop, level_fs=0.5, clocks=2**16, tone_hz=476.5625, seed=0, release=0.0, noise=True)
+
+The states start at zero `release` seconds after a sampling edge, the tone (amplitude
+level_fs * full_scale, DC without tone_hz) starts with phase zero at that edge, and `states=True` also
+returns V1 and V2 at every edge. With `noise=False` the noise and jitter fields are ignored, as for
+the comparison with a noiseless transistor transient. `Loop.nominal()` gives the design values
+(ideal OTAs, no noise, jitter or offset), `loop.replace(gain1=1e3)` a checked variant for sweeps.
+`Loop.from_json` and `Loop.from_dict` take exactly these keys, all in SI units, and reject a missing
+or unknown key, a value that is not a finite number and a value no circuit can have, naming the key:
+
+| Key | Unit | Meaning | Nominal |
+|---|---|---|---|
+| period | s | clock period T | 1.953125 us |
+| full_scale | V | differential input peak at 0 dBFS | 0.8 |
+| dac_level | V | differential DAC level, vrefp - vrefn | 0.6 |
+| rin1, rdac1, c1 | Ohm, F | integrator 1, per side | 400 k, 75 k, 24.41 p |
+| rin2, rdac2, c2 | Ohm, F | integrator 2, per side | 500 k, 288.5 k, 13.02 p |
+| pulse_start | s | pulse start after the sampling edge, start-path delay included | T/2 |
+| pulse_width | s | pulse width | T/4 |
+| gain1, gain2 | V/V | OTA DC gain, finite in a file | infinite |
+| comparator_offset | V | referred to V2 | 0 |
+| comparator_delay | s | at most half of pulse_start, checked only | 0 |
+| noise1_white, noise1_flicker | V/rtHz, V/rtHz at 1 Hz | integrator 1 noise at the modulator input | 0 |
+| noise2_white, noise2_flicker | V/rtHz, V/rtHz at 1 Hz | integrator 2 noise at its own input | 0 |
+| width_jitter, delay_jitter | s rms | per pulse, the delay moving both edges | 0 |
+
+A jitter larger than a sixth of the room it has (the width, the time from the decision to the pulse,
+the time from the pulse to the next edge) is rejected, because a jittered edge must stay inside its
+clock. `FirstOrderLoop` is the first integrator alone in a first-order loop, for the jitter test.
+
+`model/spectrum.py` takes the decisions to an SNDR. The record is windowed with a four-term
+Blackman-Harris window, which keeps a coherent tone on its own bin and three on either side. Bins 0
+to 3 (DC) and the tone's seven bins are left out. The harmonics' seven-bin groups inside the band make
+the distortion, and all other bins up to 2 kHz the noise. `coherent_tone(2**16, T)` gives 476.5625 Hz
+(61 cycles), so that the second to fourth harmonics fall in the band. `sndr()` returns the SNDR,
+signal, noise and distortion in rms volts at the input and in dBFS, and the mean noise density.
+
+At the nominal values the ideal loop gives 84.0 dB with a tone of half full scale (-6 dBFS) over
+2^16 clocks, and a sinc2 mean of 0.3998 over 512 clocks at +0.4 FS. One 2^16-clock run with both
+noises and both jitters takes 0.7 CPU-seconds on one core. `make sweep` (outside CI, about 20 CPU-seconds) runs the nominal loop
+over input level, width and delay jitter, width error and OTA gain and writes `doc/sweep.rst`. The
+loop overloads above -1 dBFS (`doc/failures.rst`).
+
 ## Commands
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys and the IHP SG13G2
@@ -186,6 +251,10 @@ the peak integrator swings and the sinc2 mean over 256 clocks. It takes about 30
 The tests of the trim routine and of the measurements:
 
     python3 -m pip install -r requirements.txt && make test
+
+The loop model's sweep, written to `doc/sweep.rst`:
+
+    make sweep
 
 CI (`.ci/run`) builds the sequencer and the layouts, runs the tests and `signoff run` on every
 configuration in `signoff/` side by side, and prints its wall and CPU time. `make layout` draws the
@@ -210,7 +279,7 @@ exactly this way before they measure.
 | `flow/` | synthesis of the sequencer to kit cells and its SPICE netlist, the monostable's extraction and finger merge |
 | `layout/` | KLayout scripts of the DAC, the trim array and the monostable |
 | `benches/` | ngspice decks and the command benches' scripts |
-| `model/` | the trim routine and the measurements the benches use |
+| `model/` | the trim routine, the measurements the benches use, the loop model, its SNDR and its sweep |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/faults/` planted faults |
 | `signoff/` | the macro's sign-off configuration, the drawn blocks' configurations, the copied limits and the pending list |
 | `doc/` | design review table, design failure notes, the crossings and the layout pictures |
