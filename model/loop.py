@@ -25,7 +25,7 @@ EITHER_SIGN = {"comparator_offset"}
 NON_NEGATIVE = {"comparator_delay", "noise1_white", "noise1_flicker", "noise2_white", "noise2_flicker",
                 "width_jitter", "delay_jitter"}
 # an ideal OTA has infinite gain, which a JSON file can't hold
-IDEAL_ALLOWED = {"gain1", "gain2"}
+MAY_BE_INFINITE = {"gain1", "gain2"}
 
 
 @dataclass(frozen=True, eq=False)
@@ -48,7 +48,7 @@ def _check(loop):
     """Raise ValueError, naming the key, for a value that no circuit can have."""
     values = {field.name: _number(field.name, getattr(loop, field.name)) for field in dataclasses.fields(loop)}
     for key, value in values.items():
-        if math.isnan(value) or (math.isinf(value) and key not in IDEAL_ALLOWED):
+        if math.isnan(value) or (math.isinf(value) and key not in MAY_BE_INFINITE):
             raise ValueError(f"{key} is not finite: {value}")
         if key in NON_NEGATIVE and value < 0:
             raise ValueError(f"{key} is negative: {value}")
