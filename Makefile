@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer layout pictures test loop crossings flow clean
+.PHONY: all sequencer layout pictures test loop crossings flow sweep clean
 
 all: sequencer layout
 
@@ -63,6 +63,10 @@ crossings: sequencer layout
 # the sequencer through the stock OpenROAD flow into build/flow, about a CPU-minute
 flow:
 	flow/run.sh $(BUILD)/flow
+
+# the loop model around its nominal values, outside CI
+sweep:
+	python3 -m model.sweep doc/sweep.rst
 
 clean:
 	rm -rf $(BUILD)

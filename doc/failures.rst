@@ -347,3 +347,14 @@ The first run of the sequencer through the OpenROAD flow sized its core from a u
 which gave a core 41.76 um wide for 359 um2 of cells. The platform's power grid stopped the flow with
 PDN-0185, because its TopMetal1 straps take 40 um of pattern at an offset of 13.6 um. The core is now
 set to 60.48 um square (126 sites by 16 rows) in the flow's configuration.
+
+Loop overload near full scale
+-----------------------------
+
+In the loop model at its nominal values, V2 stays within 0.43 V at the sampling edges up to -1 dBFS,
+but closer to full scale it runs away (0.64 V at -0.5 dBFS, 4.8 V at 0 dBFS), and the SNDR falls from
+72.9 dB at -1 dBFS to 44.3 dB at 0 dBFS. A sine whose peaks reach full scale asks the single-bit
+loop for the same decision at every clock near its peaks, which the loop can't give, so the second
+integrator winds up, and in the circuit OTA2 would clip. This is the second-order loop's own limit and
+the circuit is unchanged. The largest input that keeps 74 dB in the model is about -1.5 dBFS
+(76.5 dB), so the datasheet must give that, not the full scale of the ports table, as the input range.
