@@ -17,6 +17,7 @@ NOISE_START_HZ = 1e3
 CAP_FREQUENCY_HZ = 1e6
 # the threshold kick is read from just before the window opens to the crossing
 KICK_LEAD = 2e-9
+JITTER_STEP = "2n"
 
 
 class BenchError(Exception):
@@ -126,7 +127,7 @@ def main():
             code, _, _ = trim_code(session, "v(window)", folder)
             set_code(session, code, supply, temperature)
             session.run("save v(window) v(xdut.ramp) v(xdut.vth) v(xdut.comp) i(vmono)")
-            session.transient("0.1n", PERIOD * (PULSES + 1.25), "0.2n")
+            session.transient("0.1n", PERIOD * (PULSES + 1.25), JITTER_STEP)
             session.run(f"wrdata {folder / 'tran.txt'} v(window) v(xdut.ramp) v(xdut.vth) v(xdut.comp) i(vmono)")
         finally:
             session.close()

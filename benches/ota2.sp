@@ -103,6 +103,8 @@ print pm_deg ugf_mhz
 let late_from = 3*ugf
 meas ac late_gain_db max loop_db from=$&late_from to=1g
 print late_gain_db
+* loop gain and phase for the datasheet's plots
+wrdata ota2_loop.txt loop_db loop_deg
 
 setplot ac3
 * The CMFB amplifier sees vcm against the sensed output common mode, so its loop gain is

@@ -358,3 +358,15 @@ loop for the same decision at every clock near its peaks, which the loop can't g
 integrator winds up, and in the circuit OTA2 would clip. This is the second-order loop's own limit and
 the circuit is unchanged. The largest input that keeps 74 dB in the model is about -1.5 dBFS
 (76.5 dB), so the datasheet must give that, not the full scale of the ports table, as the input range.
+
+bias_ok rose during the bias start-up
+-------------------------------------
+
+In the ``wakeup`` runs bias_ok rose 26 to 47 ns after pd fell, while the bias was still starting.
+Traced in the macro at tt, okx rose 37 ns after pd, with nbias at 0.16 V against its final 0.277 V
+and pbias at 0.63 V against 0.775 V. The start-up device pulls pbias down through nbias, so the unit
+PMOS copy of the detector conducted far more than its degenerated NMOS replica could sink at that
+nbias, and the comparison read "up". Once the start-up lets go the two currents stand in their
+design ratio and the detector is right. A 2u/0.5u NMOS now holds okx low while the start-up node is
+high. bias_ok then rises 105 ns after pd at tt and 75 ns at fast, when nbias is within 5 mV of its
+final value, and ``bias_start`` is unchanged (1.67, 1.70 and 1.59 us).

@@ -260,6 +260,27 @@ noises and both jitters takes 0.7 CPU-seconds on one core. `make sweep` (outside
 over input level, width and delay jitter, width error and OTA gain and writes `doc/sweep.rst`. The
 loop overloads above -1 dBFS (`doc/failures.rst`).
 
+### The model bench
+
+`model` (`benches/model_bench.py`) takes every figure of the loop from simulations of the blocks at
+its corner and mismatch sample, writes them to `model_parameters.json` in its run folder and runs the
+model at -6 dBFS over 2^16 clocks with seed 1:
+
+| Parameter | Simulation |
+|---|---|
+| Rin, Rdac, C of both integrators, dac_level | `.op` and a 1 kHz `.ac` of the integrators' own resistor and cap subcircuits; each Rdac with the DAC switch and the references' 100 Ohm source, window open |
+| noise1, noise2 | `.noise` of each integrator closed around its OTA with its real loads (`int1_noise.sp`, `int2_noise.sp`), the in-band spectrum fitted as white^2 + flicker^2/f |
+| gain1, gain2 | the DC gain of `ota1.sp` and `ota2.sp` |
+| pulse_width, pulse_start, width_jitter | one session on the monostable behind the macro's two clock inverters: the trim sweep at 27 C and 1.2 V, then the trimmed pulse at the corner (width, start after the clock edge), `.noise` of the comparator and kT/C of its two inputs over the ramp's slope, as `jitter` does |
+| delay_jitter | each start-path stage (both clock inverters, the set gate, both sides of the trigger latch, both window buffers) with its input held at its trip point in `.noise`, its output noise over its output's slope at the pulse start |
+| comparator_offset, comparator_delay | the StrongARM alone (`strongarm.sp`): a +/-20 mV ramp over 80 clocks (0.5 mV a clock) for the switching point, then a 10 mV overdrive step |
+
+The end-path gates (comparator output to the window) are left out of width_jitter. Each start-path
+gate adds about 0.3 to 1 ps, against 60 to 70 ps from the comparator and the capacitors. `loop_dc`
+runs the same model noiseless for its own DC input, decisions and release time, with the width and
+start of that run's own windows, and prints the difference of the two sinc2 means as
+`model_error_pct`.
+
 ## Commands
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys and the IHP SG13G2
