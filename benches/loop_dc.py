@@ -6,7 +6,10 @@ import sys
 import numpy as np
 
 from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
+from model_bench import elements, ota_gain
 from session import Session, SpiceError, environment_corner, read_columns, shorter_step
+
+from model import loop  # noqa: E402
 
 FULL_SCALE = 0.8
 INPUT_FS = 0.4
@@ -25,6 +28,8 @@ METHOD = "trap"
 # tolerance of every other bench. At 2 the loop at tt takes 13 % less time; above that the trigger
 # latch of the monostable can settle to its reset state before the comparator resets it.
 LOOP_TRTOL = 2
+# middle of the clock source's 2 ns rising edge, the sampling instant
+EDGE = 1e-9
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
 
 
@@ -105,6 +110,24 @@ def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, trtol, nam
     return data
 
 
+def model_mean(folder, header, netlist, vdd, decisions, release, starts, widths):
+    """The loop model, noiseless, with this run's window, release and the netlist's integrator values.
+
+    The element and OTA decks are ngspice runs of their own, so under mismatch they draw another
+    sample than the loop's; at the corners they hold the same values."""
+    found = {"period": PERIOD, "full_scale": FULL_SCALE}
+    found.update(elements(folder, header, netlist, vdd))
+    found["rin1"] += SOURCE_OHMS
+    found["gain1"] = ota_gain(folder, header, netlist, "ota1")
+    found["gain2"] = ota_gain(folder, header, netlist, "ota2")
+    found["pulse_start"] = float(np.mean((starts - EDGE) % PERIOD))
+    found["pulse_width"] = float(np.mean(widths))
+    found.update({name: 0.0 for name in ("comparator_offset", "comparator_delay", "noise1_white", "noise1_flicker",
+                                         "noise2_white", "noise2_flicker", "width_jitter", "delay_jitter")})
+    bits = loop.run(loop.Loop.from_dict(found), INPUT_FS, decisions, release=(release - EDGE) % PERIOD, noise=False)
+    return measure.sinc2_mean(bits), found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clocks", type=int, default=272, help="length of the loop run in clock periods")
@@ -153,7 +176,8 @@ def main():
     bits = measure.sample_bits(time, dout, vdd / 2, edges)
     late = time > edges[0]
     starts, widths = measure.pulse_widths(time, window, vdd / 2)
-    widths = widths[starts > edges[0]]
+    released_pulses = starts > edges[0]
+    starts, widths = starts[released_pulses], widths[released_pulses]
     if not len(widths):
         raise SpiceError("no window pulse after release")
     print(f"Trim code {code} from widths at 27 C and 1.2 V; the loop ran {len(bits)} decisions after release.")
@@ -168,6 +192,11 @@ def main():
         mean = measure.sinc2_mean(bits)
         print(f"sinc2_mean = {mean:.5f}")
         print(f"error_pct = {abs(mean - INPUT_FS) * 100:.4f}")
+        predicted, found = model_mean(folder, header, netlist, vdd, len(bits), released[0], starts, widths)
+        print(f"model_rdac1_kohm = {found['rdac1'] / 1e3:.4f}")
+        print(f"model_start_ns = {found['pulse_start'] * 1e9:.3f}")
+        print(f"model_sinc2_mean = {predicted:.5f}")
+        print(f"model_error_pct = {abs(predicted - mean) * 100:.4f}")
     else:
         print(f"The run is too short for the sinc2 mean: {len(bits)} decisions.")
 
