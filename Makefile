@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer layout pictures test loop crossings flow sweep clean
+.PHONY: all sequencer layout pictures test loop crossings flow sweep plots clean
 
 all: sequencer layout
 
@@ -67,6 +67,10 @@ flow:
 # the loop model around its nominal values, outside CI
 sweep:
 	python3 -m model.sweep doc/sweep.rst
+
+# the datasheet's plots in doc/ from a sign-off run's spec folder and the loop model, outside CI
+plots:
+	python3 -m model.plots build/signoff/lecmono/spec
 
 clean:
 	rm -rf $(BUILD)
