@@ -53,7 +53,9 @@ def read_wrdata(path, count):
             warnings.simplefilter("ignore")
             data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        raise DataError(f"{path} is garbled: {error}") from None
+        # numpy appends advice on usecols, which is no help here
+        reason = str(error).split("; use")[0]
+        raise DataError(f"{path} is garbled: {reason}") from None
     if data.shape[1] != 2 * count or len(data) < 2:
         raise DataError(f"{path} has {data.shape[1]} columns and {len(data)} lines, "
                         f"not {2 * count} columns and two lines or more")
@@ -301,7 +303,8 @@ def draw(spec):
     try:
         loop = Loop.from_json(parameters)
     except ValueError as error:
-        raise DataError(f"{parameters}: {error}") from None
+        reason = str(error)
+        raise DataError(reason if reason.startswith(str(parameters)) else f"{parameters}: {reason}") from None
     bits, result = tone_run(loop, LEVEL_FS)
     if abs(result.sndr_db - bench_sndr) > SNDR_AGREEMENT_DB:
         raise DataError(f"the model gives {result.sndr_db:.2f} dB at -6 dBFS, and the model bench's sndr row "
