@@ -48,9 +48,9 @@ def main():
     try:
         session.run("save " + " ".join(SAVED))
 
-        # first pass finds how long bias_ok takes after pd falls
-        transient(session, 12e-6)
-        session.run("meas tran supply find v(vdd) at=11u", "let half = supply/2",
+        # first pass finds how long bias_ok takes after pd falls, a few hundred ns at every corner
+        transient(session, 3e-6)
+        session.run("meas tran supply find v(vdd) at=2.5u", "let half = supply/2",
                     "meas tran release0 when v(pd)=half fall=1",
                     "meas tran ok0 when v(xdut.bias_ok)=half rise=1")
         first = values(session, ["supply", "release0", "ok0"])
