@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer layout pictures test loop crossings flow sweep plots clean
+.PHONY: all sequencer layout pictures test loop crossings flow sweep schematic plots clean
 
 all: sequencer layout
 
@@ -69,8 +69,14 @@ sweep:
 	python3 -m model.sweep doc/sweep.rst
 
 # the datasheet's plots in doc/ from a sign-off run's spec folder and the loop model, outside CI
+# the drawn blocks' benches on their schematics, beside the extracted figures in the datasheet
+schematic: sequencer
+	mkdir -p $(BUILD)
+	signoff sim signoff/lecmono.toml pulse jitter --corner tt,slow,fast --schematic --samples 0 \
+		--out $(BUILD)/schematic > $(BUILD)/schematic.log 2>&1; status=$$?; tail -n 20 $(BUILD)/schematic.log; exit $$status
+
 plots:
-	python3 -m model.plots build/signoff/lecmono/spec
+	python3 -m model.plots build/signoff/lecmono/spec --schematic $(BUILD)/schematic/spec
 
 clean:
 	rm -rf $(BUILD)

@@ -17,7 +17,9 @@ NOISE_START_HZ = 1e3
 CAP_FREQUENCY_HZ = 1e6
 # the threshold kick is read from just before the window opens to the crossing
 KICK_LEAD = 2e-9
-JITTER_STEP = "2n"
+# At 2 ns the trigger latch could flip within one step as the comparator began to rise (schematic,
+# fast), closing the window before the comparator output reached mid-rail.
+JITTER_STEP = "0.5n"
 
 
 class BenchError(Exception):

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
-from jitter import (BenchError, capacitance_from_current, common_lines, fixed_code, last_pulse, noise_deck,
-                    threshold_crossing)
+from jitter import (JITTER_STEP, BenchError, capacitance_from_current, common_lines, fixed_code, last_pulse,
+                    noise_deck, threshold_crossing)
 from session import Session, SpiceError, environment_corner, read_columns
 
 from model import loop, spectrum  # noqa: E402
@@ -154,7 +154,7 @@ def monostable(folder, header, netlist, pdk_root, vdd, temp):
         code, _, _ = trim_code(session, "v(window)", folder)
         set_code(session, code, vdd, temp)
         session.run("save " + " ".join(nodes))
-        session.transient("0.1n", PERIOD * (PULSES + 1.25), "2n")
+        session.transient("0.1n", PERIOD * (PULSES + 1.25), JITTER_STEP)
         session.run(f"wrdata {folder / 'monostable.txt'} " + " ".join(nodes))
     finally:
         session.close()

@@ -370,3 +370,15 @@ nbias, and the comparison read "up". Once the start-up lets go the two currents 
 design ratio and the detector is right. A 2u/0.5u NMOS now holds okx low while the start-up node is
 high. bias_ok then rises 105 ns after pd at tt and 75 ns at fast, when nbias is within 5 mV of its
 final value, and ``bias_start`` is unchanged (1.67, 1.70 and 1.59 us).
+
+Trigger latch stepped over at a 2 ns longest step
+-------------------------------------------------
+
+With the jitter transient at a 2 ns longest step, ``jitter`` stopped on the monostable's schematic at
+fast with "comparator output never rises after the crossing". The window fell from 1.32 V to 0.18 V
+in one 0.2 ns step while the comparator output was still at 53 mV, so the trigger latch had been
+taken to its reset state about 2 ns early, and the comparator output never reached mid-rail. The
+extracted monostable gave the 0.2 ns figures at 2 ns at every corner, but the schematic shows the
+margin is thin. At 1 ns and 0.5 ns the same run gives 63.85 and 81.48 ps, both alike, so ``jitter``
+and the model bench run their monostable transients at 0.5 ns, at about a third of the time of the
+0.2 ns used before.

@@ -239,15 +239,25 @@ def level_plot(levels_db, sndr_db, marked_db, marked_sndr, source):
     return png(fig, f"Loop model SNDR against level from {source}")
 
 
-def width_plot(errors, netlists, source):
+def width_plot(errors, netlists, source, schematic=None):
     values = np.concatenate([error for supplies in errors.values() for _, error in supplies.values()])
+    if schematic:
+        values = np.concatenate([values] + [error for supplies in schematic.values() for _, error in supplies.values()])
     signed = bool(np.any(values < 0))
     kinds = ", ".join(sorted(NETLISTS.get(netlist, netlist) for netlist in netlists))
+    if schematic:
+        kinds += ", against the schematic"
     fig, (axis,) = figure(f"Trimmed pulse-width error against temperature ({kinds})")
     for corner in CORNERS:
         for index, (vdd, (temperatures, error)) in enumerate(sorted(errors[corner].items())):
             axis.plot(temperatures, error, marker="o", markersize=3, color=COLOURS[corner],
                       linestyle=("-", "--", ":", "-.")[index % 4], label=f"{corner}, {vdd:g} V")
+    # the same rows on the schematic, open markers on thin lines
+    for corner in CORNERS if schematic else ():
+        for index, (vdd, (temperatures, error)) in enumerate(sorted(schematic[corner].items())):
+            axis.plot(temperatures, error, marker="o", markersize=4, markerfacecolor="none", linewidth=0.5,
+                      color=COLOURS[corner], linestyle=("-", "--", ":", "-.")[index % 4],
+                      label="schematic, open markers" if corner == CORNERS[0] and index == 0 else None)
     for limit in (WIDTH_LIMIT, -WIDTH_LIMIT) if signed else (WIDTH_LIMIT,):
         axis.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
     # room above the limit for the legend
@@ -278,11 +288,16 @@ def ota_plot(curves, source):
     return png(fig, f"OTA loop gain and phase from {source}")
 
 
-def draw(spec):
+def draw(spec, schematic_spec=None):
     """Every plot as PNG bytes by file name, after every input has been read and checked."""
     spec = Path(spec)
     if not spec.is_dir():
         raise DataError(f"the spec folder {spec} is missing")
+    schematic = None
+    if schematic_spec:
+        if not Path(schematic_spec).is_dir():
+            raise DataError(f"the spec folder {schematic_spec} is missing")
+        schematic = width_errors(read_values(Path(schematic_spec) / "values.csv"))
 
     # sign-off values
     rows = read_values(spec / "values.csv")
@@ -316,7 +331,7 @@ def draw(spec):
 
     return {"spectrum.png": spectrum_plot(loop, bits, result, parameters),
             "sndr_level.png": level_plot(levels, sndr_db, marked_db, result.sndr_db, parameters),
-            "width_temperature.png": width_plot(errors, netlists, spec / "values.csv"),
+            "width_temperature.png": width_plot(errors, netlists, spec / "values.csv", schematic),
             "ota_loop.png": ota_plot(curves, spec)}
 
 
@@ -325,11 +340,12 @@ def main(argv=None):
                                      description="Draw the datasheet's plots from a sign-off run's spec folder.")
     parser.add_argument("spec", nargs="?", default=SPEC, help=f"spec folder of a sign-off run (default {SPEC})")
     parser.add_argument("--output", default=str(DOC), help="folder for the PNG files (default doc/)")
+    parser.add_argument("--schematic", help="spec folder of a schematic run of pulse, drawn beside the widths")
     arguments = parser.parse_args(argv)
 
     start = time.process_time()
     try:
-        pictures = draw(arguments.spec)
+        pictures = draw(arguments.spec, arguments.schematic)
     except DataError as error:
         raise SystemExit(f"plots: {error}") from None
 

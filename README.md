@@ -123,7 +123,8 @@ simulations. Every change of simulator setting was checked once against the stri
 | `loop_dc`'s loop at `xtrtol=2` (ngspice sets `trtol` to 1 with XSPICE devices) | gear at `trtol` 1 | sinc2 mean 0.012 % FS, loop width 0.014 %, 13 % less time than trapezoidal at 1 | yes |
 | `loop_dc`'s loop at `xtrtol` 3 or 7 | `xtrtol=2` | one pulse in ten to twenty 2.4 % short (trigger latch flips), up to 35 % less time | no |
 | trim sweep at a 10 or 20 ns longest step | 5 ns | widths 0.5 % off at code 15 (10 ns), two short pulses and another code (20 ns) | no |
-| `jitter`'s transient at a 2 ns longest step | 0.2 ns (CI of c15abe6) | at tt 64.01 against 64.0 ps, 81.98 against 82.0 ps at 85 C and 1.08 V, kick 13.8 mV both, a quarter of the time | yes |
+| `jitter`'s transient at a 2 ns longest step | 0.2 ns (CI of c15abe6) | at tt 64.01 against 64.0 ps, 81.98 against 82.0 ps at 85 C and 1.08 V, kick 13.8 mV both, a quarter of the time; but on the schematic at fast the trigger latch flipped within one step | no |
+| `jitter`'s transient at 0.5 ns | 1 ns, on the schematic at fast | 63.85 and 81.48 ps at both steps, a third of the time of 0.2 ns | yes |
 | `pulse` with trapezoidal integration | gear | one trimmed width 0.23 % off | no |
 | `chgtol` of 1e-13 and 1e-12 | 1e-14 | widths 0.5 % off, or on the 2 ns step grid | no |
 | clock gate in transistors, flops co-simulated | whole sequencer co-simulated | the same time points, 13 % more time | no |
