@@ -121,6 +121,8 @@ simulations. Every change of simulator setting was checked once against the stri
 | `wakeup` at 20 ns | 5 ns | same wake-up time on the schematic, but stalls on the extracted macro | no |
 | `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
 | `loop_dc`'s loop at `xtrtol=2` (ngspice sets `trtol` to 1 with XSPICE devices) | gear at `trtol` 1 | sinc2 mean 0.012 % FS, loop width 0.014 %, 13 % less time than trapezoidal at 1 | yes |
+| `loop_dc`'s loop at `xtrtol=2`, again after the OTA1 and bias repairs | gear at `trtol` 1, tt | sinc2 mean 0.40540 against 0.40552 (0.012 % FS), loop width 480.921 against 480.851 ns (0.015 %) | yes |
+| gear at `xtrtol=2` for the loop's first try | trapezoidal at `xtrtol=2` | one of four loops at tt (nominal and three samples) stalled after about 215 clocks | no |
 | `loop_dc`'s loop at `xtrtol` 3 or 7 | `xtrtol=2` | one pulse in ten to twenty 2.4 % short (trigger latch flips), up to 35 % less time | no |
 | trim sweep at a 10 or 20 ns longest step | 5 ns | widths 0.5 % off at code 15 (10 ns), two short pulses and another code (20 ns) | no |
 | `jitter`'s transient at a 2 ns longest step | 0.2 ns (CI of c15abe6) | at tt 64.01 against 64.0 ps, 81.98 against 82.0 ps at 85 C and 1.08 V, kick 13.8 mV both, a quarter of the time; but on the schematic at fast the trigger latch flipped within one step | no |
