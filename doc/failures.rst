@@ -382,3 +382,14 @@ extracted monostable gave the 0.2 ns figures at 2 ns at every corner, but the sc
 margin is thin. At 1 ns and 0.5 ns the same run gives 63.85 and 81.48 ps, both alike, so ``jitter``
 and the model bench run their monostable transients at 0.5 ns, at about a third of the time of the
 0.2 ns used before.
+
+Planted fault that stopped the operating point
+----------------------------------------------
+
+The first fault aimed at the loop model drew the second DAC resistor at a tenth of its length. The
+model read 66.2 and 68.2 dB at tt and fast, but at slow the operating point of the OTA1 deck inside
+the model bench failed outright ("timestep too small" after gmin and source stepping), with the
+second integrator's outputs far beyond the rails, so the run gave no figure and the fault counted as
+not caught. A fault must move the figure, not stop the bench. It is now integrator 1's cap drawn
+with two of its four squares, which leaves every operating point alone and moves C1 in the model:
+54.7 to 73.1 dB at the three corners (``signoff sim`` on a patched copy).
