@@ -25,8 +25,9 @@ PROGRESS_CLOCKS = 16
 METHOD = "trap"
 # ngspice cuts the truncation error tolerance trtol from 7 to 1 in any circuit with XSPICE devices,
 # here the co-simulated sequencer and its bridges, so the loop took its steps at a seventh of the
-# tolerance of every other bench. At 2 the loop at tt takes 13 % less time; above that the trigger
-# latch of the monostable can settle to its reset state before the comparator resets it.
+# tolerance of every other bench. At 2 the loop at tt takes 13 % less time and the trim sweep 11 %;
+# above that the trigger latch of the monostable can settle to its reset state before the comparator
+# resets it.
 LOOP_TRTOL = 2
 # middle of the clock source's 2 ns rising edge, the sampling instant
 EDGE = 1e-9
@@ -74,14 +75,20 @@ def deck(folder, header, netlist, clocks, method):
              # pin loads: the decimator's input, a flag input and the tester probe
              "cdout dout 0 50f", "cready ready 0 20f", "cwinout winout 0 1p",
              *([f".options method={method}"] if method else []),
+             # Newton gave up as the window closed (0.747 T into a clock) in about one loop in three,
+             # with no node named. A 1 TOhm shunt on every node, 1 pA a volt, ran the loops that had
+             # stalled without a stall and left the sinc2 mean at tt unchanged.
+             ".options rshunt=1e12",
              ".end"]
     return "\n".join(lines) + "\n", vin
 
 
-def sweep(folder, max_step, name):
+def sweep(folder, max_step, name, trtol=None):
     """The trim code from the sweep at 27 C and 1.2 V, in a new ngspice process."""
     session = Session(folder / "loop.cir", folder / f"{name}.log")
     try:
+        if trtol:
+            session.run(f"set xtrtol={trtol}")
         code, _, _ = trim_code(session, "v(winout)", folder, max_step, retry=False)
     finally:
         session.close()
@@ -143,7 +150,7 @@ def main():
     # processes on the same deck and seed, which draw the same mismatch sample.
     print("loop_dc: trim sweep at 27 C and 1.2 V", file=sys.stderr, flush=True)
     try:
-        code = sweep(folder, SWEEP_STEP, "trim")
+        code = sweep(folder, SWEEP_STEP, "trim", trtol)
     except SpiceError as error:
         if "too small" not in str(error):
             raise

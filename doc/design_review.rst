@@ -5,7 +5,8 @@ The plan was reviewed three times, each time by reading and arithmetic. The tabl
 finding: the failing case, how serious it is, the fix (or why there is none), the run that covers it
 and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
 review of stage 1 and the plan for stages 2 and 3, 21 to 24 from the cases worked through the
-stage 1 circuits, and 25 from the wake-up runs at the crossings. Unless a row says otherwise, figures come from the clean-clone CI run of commit b2cfd29, naming the bench and
+stage 1 circuits, 25 from the wake-up runs at the crossings, and 26 to 29 from the model, the logic
+bench, the second crossings run and the planted faults. Unless a row says otherwise, figures come from the clean-clone CI run of commit afe447f, naming the bench and
 the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
 other blocks are schematic with estimated wire loads.
 
@@ -28,7 +29,7 @@ other blocks are schematic with estimated wire loads.
        at 27 C and 1.2 V
      - ``width`` at every corner and at both supply and temperature ends; ``pulse`` prints the code
        and the untrimmed error
-     - At most 1.85 % over the three corners and the four supply and temperature ends, 2.06 % in
+     - At most 1.85 % over the three corners and the four supply and temperature ends, 2.32 % in
        five mismatch samples; codes 7, 2 and 14 at tt, slow and fast, extracted (``pulse``)
    * - 2
      - A 10 uA monostable comparator gives 121 to 184 ps of jitter
@@ -51,19 +52,20 @@ other blocks are schematic with estimated wire loads.
      - The sequencer's clock is gated by pd through the kit's latch clock gate, and ``power`` and
        ``wakeup`` run the Yosys netlist of kit cells at transistor level
      - ``powerdown_current`` and ``wakeup``
-     - Included in the 63 nA above
+     - Included in the 114 nA above
    * - 5
      - Quantisation noise allocated 9 uV, the ideal loop gives 16.5 uV
      - minor
      - Budget corrected, 77.9 dB expected in all
      - ``sndr`` rows of the loop model
-     - Not built yet, listed in ``signoff/pending``
+     - Ideal loop 84.0 dB at -6 dBFS (model tests); with every block figure 81.10, 81.30 and 80.36 dB at
+       tt, slow and fast, 80.58 dB at least in five mismatch samples (``model``)
    * - 6
      - x2 clips above -3 dBFS at the bcs corner
      - minor
      - g2 = 0.06 (C2 = 13 pF), swings tabulated at wcs, typical and bcs
      - ``loop_dc`` prints the peak swings at every corner
-     - x2 peaks at 0.30 V differential at fast with +0.4 FS DC (``loop_dc``)
+     - x2 peaks at 0.29 V differential at fast with +0.4 FS DC (``loop_dc``)
    * - 7
      - The timing resistor draws 5.4 uA between pulses
      - minor
@@ -76,7 +78,7 @@ other blocks are schematic with estimated wire loads.
      - The bench measures the bias_ok delay in a first pass and moves pd so bias_ok lands 30 ns
        after a rising edge
      - ``wakeup`` at every corner
-     - Wake-up 12.70, 12.71 and 12.70 us at tt, slow and fast (``wakeup``)
+     - Wake-up 12.77, 12.88 and 12.74 us at tt, slow and fast (``wakeup``)
    * - 9
      - Leakage of long-channel timing-node switches at 85 C lengthens the pulse
      - minor
@@ -90,14 +92,14 @@ other blocks are schematic with estimated wire loads.
      - All 16 trim widths come from one transient, and ``minutes`` of ``loop_dc`` is set from a
        timed 20-clock run of the whole macro
      - CI log
-     - Not met: 40 minutes and 309 CPU-minutes on 8 cores; see case 12
+     - Not met: 47 minutes and 237 CPU-minutes on 8 cores in the run of commit afe447f; see case 12
    * - 11
      - OTA1's 1/f noise alone (122 uV in band against 25 uV) limits the SNDR to about 67 dB
      - serious
      - OTA1 re-sized: a 768u/2u input pair (1536 um2 a device) and split loads, three quarters of the
        current in long fixed loads on a static bias and a quarter on the CMFB
      - Own row ``int1_noise``: integrator 1's in-band input noise at every corner
-     - 17.2, 16.6 and 17.9 uV at tt, slow and fast (``int1_noise``); 20.4 uV at most at the crossings
+     - 17.3, 16.7 and 17.9 uV at tt, slow and fast (``int1_noise``); 19.5 uV at most at the crossings
    * - 12
      - The CI budget cannot hold the planned additions at the stage 1 cost per run
      - serious
@@ -105,9 +107,9 @@ other blocks are schematic with estimated wire loads.
        integration, each checked once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 72 minutes and 365 CPU-minutes on 8 cores in the run of commit c15abe6 (three loops
-       stalled and restarted, and trial runs shared the machine), 40 and 309 in that of b2cfd29;
-       listed as ``ci-time`` in ``signoff/pending``
+     - Not met: 47 minutes and 237 CPU-minutes on 8 cores on an idle machine in the run of commit
+       afe447f, in which two of the six loops stalled and restarted; listed as ``ci-time`` in
+       ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
        against transistors) were never run
@@ -115,10 +117,9 @@ other blocks are schematic with estimated wire loads.
      - ``make crossings`` runs each block's shortest bench at nine crossings and writes
        ``doc/crossings.rst``
      - ``doc/crossings.rst``
-     - OTA1's DC gain missed 60 dB at 85 C and 1.08 V (53.7 to 59.9 dB); with a wider driver and a
-       smaller cascode bias drop ``ota1`` reads 69.0 to 71.6 dB there (``signoff sim`` at those four
-       crossings). ``wakeup`` reads 12.69 and 12.71 us at the two crossings where it gave no
-       figure (a numerical stall now retried, and the 20 ns step of that run)
+     - Run again on the extracted core after the OTA1 and bias_ok repairs: every row met at all nine
+       crossings. Closest: OTA1 69.0 dB at ss with bcs passives, 85 C; width 2.88 % at ff MOS with
+       typical passives, 85 C and 1.32 V; wake-up 12.87 us at most
    * - 14
      - Jitter 98.4 ps of 100 at 85 C and 1.08 V before layout
      - serious
@@ -131,7 +132,8 @@ other blocks are schematic with estimated wire loads.
      - serious
      - The larger OTA1 pair of case 11
      - Own row ``ota1_offset`` (30 samples, 3 sigma at most 1.7 mV) and ``dc_mean_mismatch``
-     - 3 sigma 0.41 mV (``ota1_offset``, 30 samples); ``dc_mean_mismatch`` 0.45 and 0.58 % FS in samples 1 and 2, sample 3 stalled in the simulator (README, run time)
+     - 3 sigma 0.51 mV (``ota1_offset``, 30 samples); ``dc_mean_mismatch`` 0.64, 0.67 and 0.23 % FS in
+       samples 1 to 3
    * - 16
      - The slow corner trims at code 0, so capacitance that layout adds to the ramp has no code left
      - minor
@@ -143,8 +145,10 @@ other blocks are schematic with estimated wire loads.
      - Delay jitter cannot come from a ``.noise`` run at the rails
      - minor
      - Each start-path stage is to be held at its trip point in the model bench
-     - The model bench
-     - Not built yet, listed in ``signoff/pending`` (``model``)
+     - Each start-path stage is held at its trip point in ``.noise`` in the model bench, and its output
+       noise is divided by its output's slope at the pulse start
+     - Seven start-path gates held at their trip points add 0.8 to 1.4 ps in all (``model``, printed
+       per gate); width jitter from the comparator and capacitors as in ``jitter``
    * - 18
      - The monostable comparator kicks its threshold node by about 30 mV as the ramp arrives
      - minor
@@ -171,7 +175,7 @@ other blocks are schematic with estimated wire loads.
      - serious
      - A buffered ``window_out`` pin. The trim in ``pulse`` and ``loop_dc`` reads its widths
      - Own row ``window_out_skew``: width at ``window_out`` against the DAC window, at most 0.3 %
-     - 0.026, 0.035 and 0.011 % at tt, slow and fast, extracted (``pulse``)
+     - 0.025, 0.035 and 0.016 % at tt, slow and fast, extracted (``pulse``)
    * - 22
      - pd rising during a pulse, or a falling clock edge in power-down, left the DAC window open and
        the references loaded through Rdac1 and Rin1
@@ -188,7 +192,7 @@ other blocks are schematic with estimated wire loads.
        settled pulse within 2 %, both OTAs' mean input and output common modes stay within 60 mV of
        vcm, the states stay bounded and dout toggles in the twelve clocks after it
      - ``wakeup`` at every corner
-     - A running loop at 12.70, 12.71 and 12.70 us (``wakeup``)
+     - A running loop at 12.77, 12.88 and 12.74 us (``wakeup``)
    * - 24
      - At 85 C and 1.08 V, both inside the specified ranges, the jitter rises to about 107 ps, and no
        corner holds that crossing
@@ -204,5 +208,37 @@ other blocks are schematic with estimated wire loads.
      - Open: the detector is to be traced and mended, so that bias_ok marks the bias as up.
        ``bias_start`` takes the later of the current's 90 % point and bias_ok's last rise, so it
        does not show the early edge
-     - ``wakeup`` (traces of bias_ok against the bias current), ``bias_start``
-     - Seen in the ``wakeup`` runs at tt, slow, fast and two crossings; the circuit is unchanged
+     - Fixed: the start-up pulls pbias down ahead of nbias, so the detector's unit copy outran its
+       replica. A small NMOS holds okx low while the start-up node is high
+     - bias_ok now rises 105 ns after pd at tt and 75 ns at fast, once the start-up has let go;
+       ``bias_start`` 1.67, 1.70 and 1.59 us, ``wakeup`` 12.77, 12.88 and 12.74 us
+   * - 26
+     - The second-order single-bit loop overloads above about -1 dBFS: V2 runs away and the SNDR falls
+       to 37.7 dB at 0 dBFS (model at tt)
+     - moderate
+     - None in the circuit. The datasheet gives -1.5 dBFS as the largest input for 74 dB
+     - ``make sweep`` (``doc/sweep.rst``) and the datasheet's SNDR against level
+     - 74 dB is kept from about -15 to -1.5 dBFS at tt (model, parameters of the CI run)
+   * - 27
+     - Icarus Verilog 12 leaves the kit clock gate's delayed inputs undriven, so gclk reads x and the
+       sequencer never releases, with only compile-time warnings
+     - serious
+     - The logic bench reads the versions of iverilog and vvp and stops below 13
+     - ``logic``
+     - 0 failures and 0 unknown outputs (Icarus 13)
+   * - 28
+     - The trim at 27 C and 1.2 V leaves the width 2.88 % off T/4 at ff MOS with typical passives,
+       85 C and 1.32 V, a crossing that no corner holds
+     - moderate
+     - None yet; it is inside 3 %. The margin is set by the code step at that end and rppd's
+       coefficient
+     - ``doc/crossings.rst`` (``make crossings``)
+     - 2.88 % of 3 %
+   * - 29
+     - A planted fault that stops a simulation is not caught: the Rdac2 slip failed the operating
+       point of a deck in the model bench at slow, so ``sndr`` gave no figure there
+     - minor
+     - The model fault is integrator 1's cap with two of its four squares, which moves the model's
+       C1 and no operating point
+     - ``[[fault]]`` of ``signoff/lecmono.toml``
+     - 54.7 to 73.1 dB at the three corners with the fault (``signoff sim`` on a patched copy)

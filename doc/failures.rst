@@ -393,3 +393,14 @@ second integrator's outputs far beyond the rails, so the run gave no figure and 
 not caught. A fault must move the figure, not stop the bench. It is now integrator 1's cap drawn
 with two of its four squares, which leaves every operating point alone and moves C1 in the model:
 54.7 to 73.1 dB at the three corners (``signoff sim`` on a patched copy).
+
+loop_dc loops stalled as the window closed
+------------------------------------------
+
+In the CI run of commit afe447f two of the six ``loop_dc`` loops (mismatch samples 2 and 3) stopped
+with "timestep too small" at 83.5 and 349.1 us, and a trial with gear at ``xtrtol=2`` stopped at
+419.4 us. All three times lie 0.747 T into their clock, where the window closes, and ngspice named no
+node ("cause unrecorded"), so Newton had failed rather than the truncation error. Each stall cost a
+restart from the first clock, 12 and 22 minutes in that run. With ``rshunt=1e12`` in the loop's deck
+the same samples ran through, and at tt the sinc2 mean stayed at 0.40540 and the loop width moved by
+0.001 ns. Four loops are a small trial, so a later stall still restarts under gear as before.

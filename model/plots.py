@@ -246,7 +246,8 @@ def width_plot(errors, netlists, source, schematic=None):
     signed = bool(np.any(values < 0))
     kinds = ", ".join(sorted(NETLISTS.get(netlist, netlist) for netlist in netlists))
     if schematic:
-        kinds += ", against the schematic"
+        # the macro's configuration simulates the monostable as extracted, whatever the column says
+        kinds = "extracted, filled markers, against the schematic"
     fig, (axis,) = figure(f"Trimmed pulse-width error against temperature ({kinds})")
     for corner in CORNERS:
         for index, (vdd, (temperatures, error)) in enumerate(sorted(errors[corner].items())):

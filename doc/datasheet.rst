@@ -1,0 +1,553 @@
+Lecmono datasheet
+=================
+
+Lecmono is a second-order, single-bit, continuous-time sigma-delta modulator for biopotential signals,
+a hard macro on IHP SG13G2. It converts a 2 kHz band at a 512 kHz clock (OSR 128) into a bitstream
+for an off-macro decimator. The feedback is a delayed return-to-zero pulse: each DAC pulse starts half
+a period after the sampling edge and lasts T/4 (488.3 ns), which makes the loop insensitive to the
+comparator's delay. The chip has no clock faster than 512 kHz, so an RC monostable with a 4-bit trim
+sets the pulse width. A sequencer holds the integrators in reset after power-down until the bias is
+up and four clocks have passed.
+
+Block diagram
+-------------
+
+::
+
+                     vrefp vrefn vcm
+                            |
+   inp, inn --Rin1--+--[C1, OTA1]--x1--Rin2--+--[C2, OTA2]--x2--> StrongARM + SR latch --> dout
+                    |                        |                      (rising clk)
+                  Rdac1                    Rdac2
+                    |                        |
+                    +---- three-level RZ DAC +<-- decision, window
+                                    ^
+   clk --> clock gate --> monostable: rppd into cap_cmim + 4-bit trim --> window --> window_out
+                 ^         (starts on the falling edge)
+   pd --> bias (beta multiplier, bias_ok) --> sequencer (synchroniser, four clocks) --> ready
+
+The two active-RC integrators form a CIFB loop with k1 = 4 and k2 = 6.5 for the pulse from T/2 to
+3T/4, which gives the noise transfer function (1 - z^-1)^2 (Oliaei and Aboushady, "Jitter effects in
+continuous-time sigma-delta modulators with delayed return-to-zero feedback", section 2.2). Between
+pulses the DAC holds its resistors at vcm, so the integrators see the same network at all times.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inp, inn
+     - in
+     - analog input, vcm +/- 0.4 V peak at full scale (0.8 V peak differential), 400 kOhm a side
+   * - vcm, vrefp, vrefn
+     - in
+     - common mode 0.6 V and DAC references 0.9 V and 0.3 V, from the chip
+   * - clk
+     - in
+     - 512 kHz, 50 % duty; the rising edge samples, the falling edge starts the DAC pulse
+   * - pd
+     - in
+     - power-down, high active, asynchronous; must be high while the supply ramps
+   * - trim0 to trim3
+     - in
+     - monostable trim code, trim0 the least significant bit
+   * - dout
+     - out
+     - bitstream, valid after the rising clock edge
+   * - ready
+     - out
+     - high once the integrators are released
+   * - window_out
+     - out
+     - buffered DAC window, for the production trim
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply
+     - 1.08 to 1.32 V
+     -
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - Clock
+     - 512 kHz, 50 % duty
+     - 2 ns edges through 1 kOhm in every bench
+   * - vcm, vrefp, vrefn
+     - 0.6, 0.9, 0.3 V
+     - 100 Ohm source resistance in every bench
+   * - Input
+     - up to -1.5 dBFS for 74 dB SNDR
+     - the second-order single-bit loop overloads above about -1 dBFS (model)
+   * - Trim code
+     - 0 to 15
+     - set once at production test, see below
+
+Performance
+-----------
+
+Figures come from the clean-clone CI run of commit afe447f (``signoff run`` of every configuration,
+an empty HOME, 8 cores) at the corners tt (tt MOS, typical rppd and cmim, 1.2 V, 27 C), slow (ss,
+wcs, 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C). The schematic rows of the drawn blocks come
+from ``make schematic`` (``signoff sim`` of ``pulse`` and ``jitter`` with ``--schematic``) on the
+same circuits. Min and max are taken over the three corners, and for a row over supply and
+temperature also over the four ends of both ranges at each corner, where the tt column gives the
+worst of tt's four ends. The level says what was simulated: the loop model, a schematic with
+estimated wire loads, a drawn block as extracted from its layout, or the whole macro in transistors,
+in which the monostable (with its trim array) and the DAC are extracted and every other block is a
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 11 8 8 8 6 11 8
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Min
+     - tt
+     - Max
+     - Unit
+     - Level
+     - Bench
+   * - SNDR, -6 dBFS tone, 2 kHz band
+     - tt, slow, fast
+     - at least 74
+     - 80.36
+     - 81.10
+     - 81.30
+     - dB
+     - model
+     - model
+   * - SNDR, -6 dBFS tone, 2 kHz band
+     - 5 mismatch samples, tt
+     - at least 74
+     - 80.58
+     - 
+     - 81.51
+     - dB
+     - model
+     - model
+   * - Sinc2 mean error, +0.4 FS DC, trimmed
+     - tt, slow, fast
+     - at most 2
+     - 0.13
+     - 0.54
+     - 0.67
+     - % FS
+     - transistors
+     - loop_dc
+   * - Sinc2 mean error, +0.4 FS DC, trimmed
+     - 3 mismatch samples, tt
+     - at most 2
+     - 0.23
+     - 
+     - 0.67
+     - % FS
+     - transistors
+     - loop_dc
+   * - Model against transistors, sinc2 mean
+     - tt, slow, fast
+     - at most 0.5
+     - 0.17
+     - 0.17
+     - 0.22
+     - % FS
+     - model and transistors
+     - loop_dc
+   * - Pulse-width error, trimmed
+     - 1.08 to 1.32 V, -20 to 85 C
+     - at most 3
+     - 0.04
+     - 1.76
+     - 1.85
+     - %
+     - extracted
+     - pulse
+   * - Pulse-width error, trimmed
+     - 1.08 to 1.32 V, -20 to 85 C
+     - at most 3
+     - 0.04
+     - 1.19
+     - 1.19
+     - %
+     - schematic
+     - pulse
+   * - Pulse-width error, trimmed
+     - 5 mismatch samples, tt, supply and temperature ends
+     - at most 3
+     - 0.70
+     - 
+     - 2.32
+     - %
+     - extracted
+     - pulse
+   * - Pulse-width error, untrimmed (code 8)
+     - 27 C, 1.2 V
+     - reported
+     - 1.7
+     - 1.7
+     - 20.7
+     - %
+     - extracted
+     - pulse
+   * - Pulse-width error, untrimmed (code 8)
+     - 27 C, 1.2 V
+     - reported
+     - 0.9
+     - 0.9
+     - 17.8
+     - %
+     - schematic
+     - pulse
+   * - Width at window_out against the DAC window
+     - trimmed
+     - at most 0.3
+     - 0.016
+     - 0.025
+     - 0.035
+     - %
+     - extracted
+     - pulse
+   * - Width at window_out against the DAC window
+     - trimmed
+     - at most 0.3
+     - 0.011
+     - 0.026
+     - 0.036
+     - %
+     - schematic
+     - pulse
+   * - Pulse-width jitter, rms (estimate)
+     - corner supply and temperature
+     - at most 100
+     - 60.8
+     - 64.0
+     - 67.4
+     - ps
+     - extracted
+     - jitter
+   * - Pulse-width jitter, rms (estimate)
+     - corner supply and temperature
+     - at most 100
+     - 63.9
+     - 65.2
+     - 68.0
+     - ps
+     - schematic
+     - jitter
+   * - Pulse-width jitter, rms (estimate)
+     - 85 C, 1.08 V
+     - at most 100
+     - 79.2
+     - 82.0
+     - 83.8
+     - ps
+     - extracted
+     - jitter
+   * - Pulse-width jitter, rms (estimate)
+     - 85 C, 1.08 V
+     - at most 100
+     - 81.5
+     - 84.2
+     - 86.8
+     - ps
+     - schematic
+     - jitter
+   * - OTA1 DC gain
+     - in its integrator
+     - at least 60
+     - 74.5
+     - 82.7
+     - 83.8
+     - dB
+     - schematic
+     - ota1
+   * - OTA1 phase margin
+     - in its integrator
+     - at least 55
+     - 99.0
+     - 102.1
+     - 102.1
+     - deg
+     - schematic
+     - ota1
+   * - OTA1 common-mode phase margin
+     - 
+     - at least 55
+     - 66.3
+     - 68.8
+     - 71.9
+     - deg
+     - schematic
+     - ota1
+   * - OTA1 loop gain above 3 x crossover
+     - to 1 GHz
+     - at most 0
+     - -5.9
+     - -5.7
+     - -5.7
+     - dB
+     - schematic
+     - ota1
+   * - OTA2 DC gain
+     - in its integrator
+     - at least 60
+     - 68.3
+     - 70.7
+     - 72.2
+     - dB
+     - schematic
+     - ota2
+   * - OTA2 phase margin
+     - in its integrator
+     - at least 55
+     - 105.6
+     - 107.6
+     - 107.6
+     - deg
+     - schematic
+     - ota2
+   * - OTA2 common-mode phase margin
+     - 
+     - at least 55
+     - 66.0
+     - 67.8
+     - 68.4
+     - deg
+     - schematic
+     - ota2
+   * - OTA2 loop gain above 3 x crossover
+     - to 1 GHz
+     - at most 0
+     - -5.7
+     - -5.0
+     - -5.0
+     - dB
+     - schematic
+     - ota2
+   * - First integrator noise at the input
+     - 7.8 Hz to 2 kHz
+     - at most 25
+     - 16.7
+     - 17.3
+     - 17.9
+     - uV
+     - schematic
+     - int1_noise
+   * - OTA1 input offset, 3 sigma
+     - 30 samples, tt
+     - at most 1.7
+     - 
+     - 0.51
+     - 
+     - mV
+     - schematic
+     - ota1_offset
+   * - Bias start-up to 90 %
+     - bias_ok included
+     - at most 8
+     - 1.59
+     - 1.67
+     - 1.70
+     - us
+     - schematic
+     - bias_start
+   * - Wake-up to a running loop
+     - from pd falling
+     - at most 20
+     - 12.74
+     - 12.77
+     - 12.88
+     - us
+     - transistors
+     - wakeup
+   * - Active power
+     - tt, 27 C
+     - at most 150
+     - 100.9
+     - 100.9
+     - 100.9
+     - uW
+     - transistors
+     - power
+   * - Power-down current
+     - tt, 27 C, references and vcm included
+     - at most 200
+     - 114
+     - 114
+     - 114
+     - nA
+     - transistors
+     - power
+   * - DAC vcm switch on-resistance
+     - between pulses
+     - at most 3000
+     - 457
+     - 652
+     - 2080
+     - Ohm
+     - extracted
+     - dac
+   * - Trim array, worst code step against the mean
+     - 
+     - at most 10
+     - 3.09
+     - 3.36
+     - 3.70
+     - %
+     - extracted
+     - trim_array
+   * - Monostable width error at code 8
+     - 27 C, 1.2 V
+     - -18.9 to 21.6
+     - -15.6
+     - 1.7
+     - 20.8
+     - %
+     - extracted
+     - monostable
+   * - Sequencer bench, mismatches against its reference model
+     - every sequence, Icarus 13
+     - 0
+     - 
+     - 0
+     - 
+     - 
+     - RTL
+     - logic
+   * - Sequencer reset test, unknown outputs
+     - pd and bias_ok resets
+     - 0
+     - 
+     - 0
+     - 
+     - 
+     - RTL
+     - logic
+   * - Sequencer setup slack after routing
+     - slow and fast Liberty, 5 % derate
+     - at least 0
+     - 
+     - 975.65
+     - 
+     - ns
+     - OpenROAD flow
+     - flow
+   * - Sequencer hold slack after routing
+     - slow and fast Liberty, 5 % derate
+     - at least 0
+     - 
+     - 0.069
+     - 
+     - ns
+     - OpenROAD flow
+     - flow
+   * - Sequencer routing violations
+     - 
+     - 0
+     - 
+     - 0
+     - 
+     - 
+     - OpenROAD flow
+     - flow
+
+The SNDR rows come from the loop model, which takes every parameter from block simulations at the
+same corner and mismatch sample (the ``model`` bench): the integrators' elements, their in-band noise
+from ``.noise`` in their loops, both OTAs' DC gain, the trimmed width, its start and its jitter from
+the monostable, the start-path gates' delay jitter and the StrongARM's offset and delay. The DC mean
+rows come from the whole transistor loop, trimmed, over 272 clocks (``loop_dc``), and the same run
+compares the model's sinc2 mean, noiseless, with its own (``model_agreement``).
+
+The pulse-width jitter is an estimate, because ngspice has no periodic noise analysis and its devices
+make no noise in a transient. The comparator's input-referred noise comes from ``.noise`` with both
+inputs held at the measured threshold, integrated up to 1/(2 td) with its delay td from a transient;
+the timing and threshold capacitors add their kT/C. The rss of the three, over the ramp's slope at
+the threshold in a transient at the same corner, is the jitter.
+
+Production trim
+---------------
+
+The width is set at production test at 27 C and 1.2 V, with the clock running and the modulator
+powered up:
+
+1. Step the code from 0 to 15, one code each clock period, and measure the width of each high pulse
+   at ``window_out``. The 16 widths must rise with the code; a table that does not is rejected.
+2. For each code, move its width to -20 and 85 C with rppd's temperature coefficient of 170 ppm/K
+   and take the larger error from T/4 (488.28 ns).
+3. Program the code whose larger error is least, the lower code on a tie.
+
+The routine is ``model/trim.py`` (``pick_code``), and the benches ``pulse``, ``jitter``, ``loop_dc``
+and ``model`` trim exactly this way before they measure. ``window_out`` is a buffered copy of the DAC
+window, and its width matches the window's within 0.016 to 0.035 % (extracted). Untrimmed (code 8) the width is 1.7, 20.7 and 16.2 %
+off T/4 at tt, slow and fast, so the trim is needed at every corner except tt. The codes chosen are
+7, 2 and 14 at tt, slow and fast.
+
+Power-down
+----------
+
+With pd high the bias, both OTAs, the monostable's divider and timing resistor and the comparator are
+off, the sequencer's clock is gated, and the DAC holds its resistors at vcm. The supply current is then
+114 nA at tt, references and vcm included. The integrators' input resistors stay connected, so a
+full-scale input still drives 0.86 uA a side into the macro through Rin1 and Rdac1 to vcm; no row
+limits it, and the source must allow for it. After pd falls, bias_ok rises once the bias start-up has
+let go (about 0.1 to 0.2 us), and the sequencer releases the integrators after two synchroniser flops
+and four counted clocks.
+
+Plots
+-----
+
+Made by ``model/plots.py`` (``make schematic plots``) from the CI run of commit afe447f, its schematic rows from ``make schematic``, and the loop model with
+the parameters that the ``model`` bench wrote at tt in that run.
+
+.. image:: spectrum.png
+   :alt: Output spectrum of the loop model at -6 dBFS at tt
+
+.. image:: sndr_level.png
+   :alt: SNDR of the loop model against input level at tt
+
+.. image:: width_temperature.png
+   :alt: Trimmed pulse-width error against temperature at tt, slow and fast, extracted and schematic
+
+.. image:: ota_loop.png
+   :alt: Loop gain and phase of both OTAs in their integrators at tt, slow and fast
+
+The drawn core, from ``make pictures``:
+
+.. image:: layout_monostable.png
+   :alt: Layout of the monostable with its trim array
+
+.. image:: layout_trim_array.png
+   :alt: Layout of the trim array
+
+.. image:: layout_dac.png
+   :alt: Layout of the DAC switches
+
+What was not run
+----------------
+
+- No transistor run gives an SNDR: a 2^16-clock transistor record would take days, so the SNDR is the
+  model's, and the model is held to the transistors on the DC mean only.
+- The OTAs, bias, comparator and integrators are simulated as schematics with estimated wire loads.
+  Only the monostable (with its trim array) and the DAC switches are drawn and extracted, and
+  extraction is capacitance only.
+- The crossings outside the three corners (ss MOS hot, ff MOS cold, passives against transistors)
+  ran once, outside CI (``doc/crossings.rst``), and every row was met there. The closest is the
+  trimmed width at ff MOS with typical passives, 85 C and 1.32 V, at 2.88 % of 3 %.
+- Inputs above about -1.5 dBFS overload the loop in the model; no transistor run covers overload.

@@ -37,78 +37,57 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 ## Results
 
-The figures below are printed by the named bench of `signoff run signoff/lecmono.toml` in the clean-clone CI run of commit c15abe6 (an empty HOME, 8 cores),
-at the corners tt (tt, 1.2 V, 27 C), slow (ss, rppd and cmim wcs, 1.08 V, -20 C) and fast (ff, bcs,
-1.32 V, 85 C). Rows with supply and temperature in parentheses ran at the four ends of both ranges at
-each corner. The monostable (with its trim array inside) and the DAC are simulated as extracted from
-their layouts, marked *extracted*; the other blocks are transistor schematics with estimated wire
-loads. The loop model is not built yet. The sequencer's logic bench (see Commands) and its flow
-(a section of its own below) came after that run.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its minimum, typical
+and maximum over the corners, the production trim and the main curves. The main rows, from the
+clean-clone CI run of commit afe447f (an empty HOME, 8 cores) at the corners tt, slow (ss, wcs
+passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 
-| Row | Limit | tt | slow | fast | Bench |
+| Row | Limit | tt | slow | fast | Level |
 |---|---|---|---|---|---|
-| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.55 | 0.67 | 0.13 | `loop_dc` |
-| Same, mismatch samples 1 to 3 at tt | at most 2 % FS | 0.42, 0.60, 0.77 | | | `loop_dc` |
-| Peak swing x1 / x2, differential | | 0.39 / 0.21 V | 0.33 / 0.16 V | 0.47 / 0.29 V | `loop_dc` |
-| Pulse width error, trimmed (1.08 to 1.32 V, -20 to 85 C), *extracted* | at most 3 % | 1.76 | 1.85 | 1.05 | `pulse` |
-| Same, 5 mismatch samples at tt, *extracted* | at most 3 % | at most 2.06 | | | `pulse` |
-| Trim code chosen, *extracted* | | 7 | 2 | 14 | `pulse` |
-| Untrimmed width error (code 8, 27 C, 1.2 V), *extracted* | reported | 1.7 | 20.7 | 16.2 | `pulse` |
-| Width at window_out against the DAC window, *extracted* | at most 0.3 % | 0.03 | 0.04 | 0.01 | `pulse` |
-| Pulse-width jitter (estimate from .noise and kT/C), *extracted* | at most 100 ps | 64.0 | 67.4 | 60.8 | `jitter` |
-| Same at 85 C and 1.08 V, *extracted* | at most 100 ps | 82.0 | 83.8 | 79.2 | `jitter` |
-| Threshold kick as the ramp arrives, *extracted* | | 13.8 mV | 8.8 mV | 19.8 mV | `jitter` |
-| OTA1 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 82.7 / 102.1 / 68.8 | 83.8 / 101.3 / 71.9 | 74.5 / 99.0 / 66.3 | `ota1` |
-| OTA2 DC gain / phase margin / CM phase margin | 60 dB / 55 deg / 55 deg | 70.7 / 107.6 / 67.8 | 72.2 / 105.6 / 68.4 | 68.3 / 106.6 / 66.1 | `ota2` |
-| OTA1 / OTA2 loop gain above 3 x crossover | at most 0 dB | -5.7 / -5.0 | -5.9 / -5.7 | -5.8 / -5.3 | `ota1`, `ota2` |
-| First integrator noise at the input, 7.8 Hz to 2 kHz | at most 25 uV | 17.2 | 16.6 | 17.9 | `int1_noise` |
-| OTA1 input-referred offset, 3 sigma of 30 samples | at most 1.7 mV | 0.54 | | | `ota1_offset` |
-| Bias start-up to 90 % | at most 8 us | 1.68 | 1.74 | 1.62 | `bias_start` |
-| Wake-up to a running loop | at most 20 us | 12.70 | 12.71 | 12.70 | `wakeup` |
-| Active power | at most 150 uW | 100.8 | | | `power` |
-| Power-down current, references and vcm included | at most 200 nA | 114 | | | `power` |
-| DAC window left in power-down | at most 0.1 V | 76 nV | | | `power` |
-| SNDR at -6 dBFS (model) | at least 74 dB | not built | | | |
+| SNDR, -6 dBFS tone, 2 kHz band | at least 74 dB | 81.10 | 81.30 | 80.36 | model |
+| Same, 5 mismatch samples at tt | at least 74 dB | 80.58 to 81.51 | | | model |
+| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.54 | 0.67 | 0.13 | transistors |
+| Same, 3 mismatch samples at tt | at most 2 % FS | 0.64, 0.67, 0.23 | | | transistors |
+| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.17 | 0.20 | 0.22 | model |
+| Pulse-width error, trimmed, over supply and temperature | at most 3 % | 1.76 | 1.85 | 1.05 | extracted |
+| Pulse-width jitter (estimate), at 85 C and 1.08 V | at most 100 ps | 82.0 | 83.8 | 79.2 | extracted |
+| Wake-up to a running loop | at most 20 us | 12.77 | 12.88 | 12.74 | transistors |
+| Active power / power-down current | 150 uW / 200 nA | 100.9 uW / 114 nA | | | transistors |
 
-The jitter is an estimate from `.noise` and kT/C at each corner, because ngspice has no periodic noise
-analysis. In power-down the closed DAC window holds the resistors at vcm, so a full-scale input still
-drives 0.86 uA a side into the macro through Rin1 and Rdac1 (`power`, tt); no row limits it.
-
-The crossings that the three corners leave out are in `doc/crossings.rst` (`make crossings`, outside
-CI). The crossings ran before the monostable was drawn, on its schematic without wire estimates and
-with the shorter timing resistor of that time, so its figures there are the schematic's, and before
-the two repairs below; `make crossings` has not been run since. In that run OTA1's DC gain fell below
-60 dB at 85 C and 1.08 V (53.7 to 59.9 dB), because its input cascodes ran out of headroom. With a
-wider second-stage driver and a smaller cascode bias drop, `ota1` run with `signoff sim` at the four
-crossings concerned reads 69.0 to 71.6 dB, and 74.5 to 83.8 dB at the three corners. `wakeup` gave no
-figure at two crossings. Run again with `signoff sim` on the extracted monostable, it reads 12.69 us at
-ff MOS, 1.32 V and -20 C and 12.71 us at ss MOS with bcs passives, 1.08 V and -20 C (both causes are in
-`doc/failures.rst`).
+All 31 rows of `signoff/lecmono.toml` were met in that run; its one failure was the planted model
+fault of that time, which stopped a simulation instead of moving the SNDR (`doc/failures.rst`) and
+has since been replaced. The crossings that the three corners leave out ran once more, outside CI,
+on the extracted core after the OTA1 and bias_ok repairs (`make crossings`, `doc/crossings.rst`):
+every row was met at all nine. The closest is the trimmed width at ff MOS with typical passives,
+85 C and 1.32 V, at 2.88 % of 3 %.
 
 ### Run time
 
-The CI run above took 72 minutes of wall time and 365 CPU-minutes, against a budget of 30 minutes and
-150 CPU-minutes on 8 cores, so `ci-time` stays in `signoff/pending`. Three of its six `loop_dc` loops
-stopped with "timestep too small" under trapezoidal integration and ran again from the start under
-gear, and from its 32nd minute six trial `loop_dc` runs shared the machine, so its time is not that of
-an idle machine. The measured column sums the run times of each bench's runs in that run (one ngspice
-thread each, from the start and end times of their files); the allocation is the plan for this stage
-and the next. The clean-clone run of commit b2cfd29 on an idle machine took 40 minutes and 309
-CPU-minutes (`loop_dc` 223).
+The CI run of commit afe447f, on an otherwise idle machine, took 47 minutes of wall time and 237
+CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes on 8 cores, so `ci-time` stays in
+`signoff/pending`. Two of its six `loop_dc` loops stopped with "timestep too small" as the window
+closed and ran again from their first clock. Since then the loop's deck carries a 1 TOhm shunt on
+every node, and the trim sweep the loop's tolerance (settings table below). The measured column sums
+the wall time of each bench's runs in that run (from the times of their files). More runs than cores
+were often under way, so it overstates the CPU time, which only the total gives.
 
 | Bench or step | Runs | Allocation, CPU-minutes | Measured, minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro) | 6 | 72 | 308 |
-| `pulse` | 35 | 20 | 37 |
-| `jitter` | 6 | 8 | 26 |
-| `wakeup` | 3 | 6 | 32 |
-| `power` | 1 | 2 | 10 |
-| `ota1`, `ota2`, `int1_noise`, `bias_start` | 12 | 2 | 2 |
-| `ota1_offset` | 30 | 2 | 2 |
-| drawn blocks' configurations (DRC, LVS, extraction, rows) and faults | | 8 | 4 |
-| build and tests | | 2 | 1 |
-| model bench, model in `loop_dc`, logic bench, flow, model fault (next stage) | | 28 | not built |
-| total | | 150 | 365 (CPU) |
+| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 72 | 174 (two restarts) |
+| `pulse` | 35 | 20 | 27 |
+| `model` (block runs, then the loop model) | 8 | 12 | 24 |
+| `wakeup` | 3 | 6 | 15 |
+| `jitter` | 6 | 8 | 7 |
+| `power` | 1 | 2 | 4 |
+| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset` | 42 | 4 | 2 |
+| drawn blocks' configurations and the four faults | | 12 | 5 |
+| `logic`, `flow` | 2 | 2 | 1 |
+| build and tests | | 2 | 2 |
+| total | | 140 | 237 (CPU) |
+
+Without restarts a `loop_dc` run takes about 23 minutes in CI (6 of them in the trim sweep), so the
+six loops alone need about 140 CPU-minutes. The whole macro evaluates some 226 PSP103 devices at
+about 900 time points a clock, and no setting tried so far cuts that by the factor the budget needs.
 
 A 24-clock run of the whole macro at tt took 167 CPU-seconds on the schematic, 287 with Magic's
 extraction of the monostable and 232 with its fingers merged, on a machine shared with other
@@ -122,25 +101,27 @@ simulations. Every change of simulator setting was checked once against the stri
 | `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
 | `loop_dc`'s loop at `xtrtol=2` (ngspice sets `trtol` to 1 with XSPICE devices) | gear at `trtol` 1 | sinc2 mean 0.012 % FS, loop width 0.014 %, 13 % less time than trapezoidal at 1 | yes |
 | `loop_dc`'s loop at `xtrtol=2`, again after the OTA1 and bias repairs | gear at `trtol` 1, tt | sinc2 mean 0.40540 against 0.40552 (0.012 % FS), loop width 480.921 against 480.851 ns (0.015 %) | yes |
+| `loop_dc`'s deck with `rshunt=1e12` | the same deck without it (CI of afe447f) and gear at `trtol` 1 | at tt sinc2 mean 0.40540 both, width 480.922 against 480.921 ns; the two samples that stalled in CI ran through, within 0.025 % FS of their gear restarts; no stall in four loops | yes |
+| `loop_dc`'s trim sweep at `xtrtol=2` | the sweep at `trtol` 1 | all 16 widths within 0.01 ns, the same code, 11 % less time | yes |
 | gear at `xtrtol=2` for the loop's first try | trapezoidal at `xtrtol=2` | one of four loops at tt (nominal and three samples) stalled after about 215 clocks | no |
 | `loop_dc`'s loop at `xtrtol` 3 or 7 | `xtrtol=2` | one pulse in ten to twenty 2.4 % short (trigger latch flips), up to 35 % less time | no |
 | trim sweep at a 10 or 20 ns longest step | 5 ns | widths 0.5 % off at code 15 (10 ns), two short pulses and another code (20 ns) | no |
 | `jitter`'s transient at a 2 ns longest step | 0.2 ns (CI of c15abe6) | at tt 64.01 against 64.0 ps, 81.98 against 82.0 ps at 85 C and 1.08 V, kick 13.8 mV both, a quarter of the time; but on the schematic at fast the trigger latch flipped within one step | no |
-| `jitter`'s transient at 0.5 ns | 1 ns, on the schematic at fast | 63.85 and 81.48 ps at both steps, a third of the time of 0.2 ns | yes |
+| `jitter`'s transient at 0.5 ns | 1 ns on the schematic at fast; 0.2 ns in the CI of c15abe6 | 63.85 and 81.48 ps at both steps; in the CI of afe447f 64.0, 67.4, 60.8 ps and 82.0, 83.8, 79.2 ps at 85 C and 1.08 V, as at 0.2 ns; a third of the time | yes |
 | `pulse` with trapezoidal integration | gear | one trimmed width 0.23 % off | no |
 | `chgtol` of 1e-13 and 1e-12 | 1e-14 | widths 0.5 % off, or on the 2 ns step grid | no |
 | clock gate in transistors, flops co-simulated | whole sequencer co-simulated | the same time points, 13 % more time | no |
 
-The stalls are now the largest cost: a stalled loop restarts from its first clock. Gear at
-`xtrtol=3`, tried on all six loops during that run, stalled once as well (fast, at 267 us), so it was
-not taken.
+The three loops that stalled in the runs of commit afe447f (two in its CI run, one in the gear trial)
+all stopped at the window's close, 0.747 T into their clock, with Newton failing rather than the
+truncation error naming a node.
 
 ## Drawn blocks
 
 The DAC, the trim array and the monostable are drawn by KLayout scripts on the kit's PCells
 (`layout/`, `make layout`, pictures in `doc/` by `make pictures`). Each has a sign-off configuration
 of its own for DRC, LVS, extraction and one row on the extracted netlist (figures from the CI run of
-commit b2cfd29). In `signoff/lecmono.toml` the monostable, with the trim array inside its layout, and
+commit afe447f). In `signoff/lecmono.toml` the monostable, with the trim array inside its layout, and
 the DAC are simulated as extracted. Magic writes each finger of a multi-finger device as a device of
 its own, so `flow/merge_fingers.py` joins parallel fingers back into the PCell's ng-finger devices
 (182 into 48 in the monostable, 56 into 32 in the DAC), and both blocks' own configurations and the
@@ -279,8 +260,9 @@ model at -6 dBFS over 2^16 clocks with seed 1:
 | delay_jitter | each start-path stage (both clock inverters, the set gate, both sides of the trigger latch, both window buffers) with its input held at its trip point in `.noise`, its output noise over its output's slope at the pulse start |
 | comparator_offset, comparator_delay | the StrongARM alone (`strongarm.sp`): a +/-20 mV ramp over 80 clocks (0.5 mV a clock) for the switching point, then a 10 mV overdrive step |
 
-The end-path gates (comparator output to the window) are left out of width_jitter. Each start-path
-gate adds about 0.3 to 1 ps, against 60 to 70 ps from the comparator and the capacitors. `loop_dc`
+The end-path gates (comparator output to the window) are left out of width_jitter. At tt each
+start-path gate adds 0.1 to 0.6 ps and all seven 1.0 ps (0.8 to 1.4 ps over the corners), against 60
+to 70 ps from the comparator and the capacitors (CI run of commit afe447f). `loop_dc`
 runs the same model noiseless for its own DC input, decisions and release time, with the width and
 start of that run's own windows, and prints the difference of the two sinc2 means as
 `model_error_pct`.
@@ -294,7 +276,8 @@ that everything that failed is on the pending list, `signoff/pending`.
 
 The main job, the whole transistor loop at the typical corner, trimmed, with +0.4 FS DC at its input.
 It prints its progress (the trim sweep, then every 16 clocks of 272), and at the end the trim code,
-the peak integrator swings and the sinc2 mean over 256 clocks. It takes about 30 minutes (the tt run of `loop_dc` in the CI run above):
+the peak integrator swings, the sinc2 mean over 256 clocks and the model's. It takes about 17 minutes
+on an idle machine and 23 in CI (the tt run of `loop_dc` in the CI run above):
 
     python3 -m pip install -r requirements.txt && make loop
 
@@ -322,6 +305,11 @@ The loop model's sweep, written to `doc/sweep.rst`:
 
     make sweep
 
+The datasheet's plots, from the CI run's `build/signoff/lecmono/spec` and the drawn blocks' benches
+run on their schematics (`make schematic`, about 20 CPU-minutes):
+
+    make schematic plots
+
 CI (`.ci/run`) builds the sequencer and the layouts, runs the tests and `signoff run` on every
 configuration in `signoff/` side by side, and prints its wall and CPU time. `make layout` draws the
 DAC, the trim array and the monostable into `build/gds/` and writes the monostable's extraction with
@@ -330,11 +318,9 @@ shortest bench at the crossings and writes `doc/crossings.rst`.
 
 ## Production trim
 
-The trim is set at 27 C and 1.2 V. The tester steps the code through 0 to 15, one code a clock period
-with the clock running and the modulator powered up, and measures the width of each high pulse at
-`window_out`. The trim routine (`model/trim.py`) then picks the code whose worst error from T/4 over
--20 to 85 C is least, using rppd's coefficient of 170 ppm/K. The benches `pulse` and `loop_dc` trim
-exactly this way before they measure.
+The trim is set at 27 C and 1.2 V from the 16 widths read at `window_out`, by `model/trim.py`; the
+datasheet gives the procedure. The benches `pulse`, `jitter`, `loop_dc` and `model` trim exactly this
+way before they measure.
 
 ## Layout of the project
 
