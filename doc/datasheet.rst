@@ -101,7 +101,7 @@ Operating conditions
 Performance
 -----------
 
-Figures come from the clean-clone CI run of commit afe447f (``signoff run`` of every configuration,
+Figures come from the clean-clone CI run of commit 89b7f19 (``signoff run`` of every configuration,
 an empty HOME, 8 cores) at the corners tt (tt MOS, typical rppd and cmim, 1.2 V, 27 C), slow (ss,
 wcs, 1.08 V, -20 C) and fast (ff, bcs, 1.32 V, 85 C). The schematic rows of the drawn blocks come
 from ``make schematic`` (``signoff sim`` of ``pulse`` and ``jitter`` with ``--schematic``) on the
@@ -155,9 +155,9 @@ schematic.
    * - Sinc2 mean error, +0.4 FS DC, trimmed
      - 3 mismatch samples, tt
      - at most 2
-     - 0.23
+     - 0.22
      - 
-     - 0.67
+     - 0.65
      - % FS
      - transistors
      - loop_dc
@@ -513,7 +513,7 @@ and four counted clocks.
 Plots
 -----
 
-Made by ``model/plots.py`` (``make schematic plots``) from the CI run of commit afe447f, its schematic rows from ``make schematic``, and the loop model with
+Made by ``model/plots.py`` (``make schematic plots``) from the CI run of commit 89b7f19, its schematic rows from ``make schematic``, and the loop model with
 the parameters that the ``model`` bench wrote at tt in that run.
 
 .. image:: spectrum.png

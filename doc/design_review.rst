@@ -6,7 +6,7 @@ finding: the failing case, how serious it is, the fix (or why there is none), th
 and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
 review of stage 1 and the plan for stages 2 and 3, 21 to 24 from the cases worked through the
 stage 1 circuits, 25 from the wake-up runs at the crossings, and 26 to 29 from the model, the logic
-bench, the second crossings run and the planted faults. Unless a row says otherwise, figures come from the clean-clone CI run of commit afe447f, naming the bench and
+bench, the second crossings run and the planted faults. Unless a row says otherwise, figures come from the clean-clone CI run of commit 89b7f19, naming the bench and
 the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
 other blocks are schematic with estimated wire loads.
 
@@ -92,7 +92,7 @@ other blocks are schematic with estimated wire loads.
      - All 16 trim widths come from one transient, and ``minutes`` of ``loop_dc`` is set from a
        timed 20-clock run of the whole macro
      - CI log
-     - Not met: 47 minutes and 237 CPU-minutes on 8 cores in the run of commit afe447f; see case 12
+     - Not met: 34 minutes and 213 CPU-minutes on 8 cores in the run of commit 89b7f19; see case 12
    * - 11
      - OTA1's 1/f noise alone (122 uV in band against 25 uV) limits the SNDR to about 67 dB
      - serious
@@ -107,9 +107,9 @@ other blocks are schematic with estimated wire loads.
        integration, each checked once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 47 minutes and 237 CPU-minutes on 8 cores on an idle machine in the run of commit
-       afe447f, in which two of the six loops stalled and restarted; listed as ``ci-time`` in
-       ``signoff/pending``
+     - Not met: 34 minutes and 213 CPU-minutes on 8 cores on an idle machine in the run of commit
+       89b7f19, with no loop stalled (47 and 237 in that of afe447f, where two loops stalled and
+       restarted); listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
        against transistors) were never run
@@ -132,7 +132,7 @@ other blocks are schematic with estimated wire loads.
      - serious
      - The larger OTA1 pair of case 11
      - Own row ``ota1_offset`` (30 samples, 3 sigma at most 1.7 mV) and ``dc_mean_mismatch``
-     - 3 sigma 0.51 mV (``ota1_offset``, 30 samples); ``dc_mean_mismatch`` 0.64, 0.67 and 0.23 % FS in
+     - 3 sigma 0.51 mV (``ota1_offset``, 30 samples); ``dc_mean_mismatch`` 0.64, 0.65 and 0.22 % FS in
        samples 1 to 3
    * - 16
      - The slow corner trims at code 0, so capacitance that layout adds to the ramp has no code left

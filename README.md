@@ -39,7 +39,7 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its minimum, typical
 and maximum over the corners, the production trim and the main curves. The main rows, from the
-clean-clone CI run of commit afe447f (an empty HOME, 8 cores) at the corners tt, slow (ss, wcs
+clean-clone CI run of commit 89b7f19 (an empty HOME, 8 cores) at the corners tt, slow (ss, wcs
 passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 
 | Row | Limit | tt | slow | fast | Level |
@@ -47,47 +47,46 @@ passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 | SNDR, -6 dBFS tone, 2 kHz band | at least 74 dB | 81.10 | 81.30 | 80.36 | model |
 | Same, 5 mismatch samples at tt | at least 74 dB | 80.58 to 81.51 | | | model |
 | Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.54 | 0.67 | 0.13 | transistors |
-| Same, 3 mismatch samples at tt | at most 2 % FS | 0.64, 0.67, 0.23 | | | transistors |
-| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.17 | 0.20 | 0.22 | model |
+| Same, 3 mismatch samples at tt | at most 2 % FS | 0.64, 0.65, 0.22 | | | transistors |
+| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.17 | 0.18 | 0.22 | model |
 | Pulse-width error, trimmed, over supply and temperature | at most 3 % | 1.76 | 1.85 | 1.05 | extracted |
 | Pulse-width jitter (estimate), at 85 C and 1.08 V | at most 100 ps | 82.0 | 83.8 | 79.2 | extracted |
 | Wake-up to a running loop | at most 20 us | 12.77 | 12.88 | 12.74 | transistors |
 | Active power / power-down current | 150 uW / 200 nA | 100.9 uW / 114 nA | | | transistors |
 
-All 31 rows of `signoff/lecmono.toml` were met in that run; its one failure was the planted model
-fault of that time, which stopped a simulation instead of moving the SNDR (`doc/failures.rst`) and
-has since been replaced. The crossings that the three corners leave out ran once more, outside CI,
+That run ended SIGNOFF PASS for all four configurations: all 31 rows of `signoff/lecmono.toml` met
+and every planted fault caught. Only `ci-time` stays in `signoff/pending`. The crossings that the three corners leave out ran once more, outside CI,
 on the extracted core after the OTA1 and bias_ok repairs (`make crossings`, `doc/crossings.rst`):
 every row was met at all nine. The closest is the trimmed width at ff MOS with typical passives,
 85 C and 1.32 V, at 2.88 % of 3 %.
 
 ### Run time
 
-The CI run of commit afe447f, on an otherwise idle machine, took 47 minutes of wall time and 237
+The CI run of commit 89b7f19, on an otherwise idle machine, took 34 minutes of wall time and 213
 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes on 8 cores, so `ci-time` stays in
-`signoff/pending`. Two of its six `loop_dc` loops stopped with "timestep too small" as the window
-closed and ran again from their first clock. Since then the loop's deck carries a 1 TOhm shunt on
-every node, and the trim sweep the loop's tolerance (settings table below). The measured column sums
-the wall time of each bench's runs in that run (from the times of their files). More runs than cores
-were often under way, so it overstates the CPU time, which only the total gives.
+`signoff/pending`. No loop stalled in it. In the run of commit afe447f, before the loop's deck had
+its node shunt, two of the six `loop_dc` loops stopped with "timestep too small" as the window closed
+and ran again from their first clock, and that run took 47 minutes and 237 CPU-minutes. The measured
+column sums the wall time of each bench's runs in the run of 89b7f19 (from the times of their files).
+More runs than cores were often under way, so it overstates the CPU time, which only the total gives.
 
 | Bench or step | Runs | Allocation, CPU-minutes | Measured, minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 72 | 174 (two restarts) |
+| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 72 | 137 |
 | `pulse` | 35 | 20 | 27 |
-| `model` (block runs, then the loop model) | 8 | 12 | 24 |
-| `wakeup` | 3 | 6 | 15 |
-| `jitter` | 6 | 8 | 7 |
-| `power` | 1 | 2 | 4 |
-| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset` | 42 | 4 | 2 |
-| drawn blocks' configurations and the four faults | | 12 | 5 |
+| `wakeup` | 3 | 6 | 19 |
+| `model` (block runs, then the loop model) | 8 | 12 | 18 |
+| `jitter` | 6 | 8 | 9 |
+| `power` | 1 | 2 | 5 |
+| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset` | 42 | 4 | 3 |
+| drawn blocks' configurations and the four faults | | 12 | 8 |
 | `logic`, `flow` | 2 | 2 | 1 |
 | build and tests | | 2 | 2 |
-| total | | 140 | 237 (CPU) |
+| total | | 140 | 213 (CPU) |
 
-Without restarts a `loop_dc` run takes about 23 minutes in CI (6 of them in the trim sweep), so the
-six loops alone need about 140 CPU-minutes. The whole macro evaluates some 226 PSP103 devices at
-about 900 time points a clock, and no setting tried so far cuts that by the factor the budget needs.
+A `loop_dc` run takes about 23 minutes in CI (5 of them in the trim sweep), so the six loops alone
+need some 137 CPU-minutes. The whole macro evaluates some 226 PSP103 devices at about 900 time
+points a clock, and no setting tried so far cuts that by the factor the budget needs.
 
 A 24-clock run of the whole macro at tt took 167 CPU-seconds on the schematic, 287 with Magic's
 extraction of the monostable and 232 with its fingers merged, on a machine shared with other
@@ -101,7 +100,7 @@ simulations. Every change of simulator setting was checked once against the stri
 | `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
 | `loop_dc`'s loop at `xtrtol=2` (ngspice sets `trtol` to 1 with XSPICE devices) | gear at `trtol` 1 | sinc2 mean 0.012 % FS, loop width 0.014 %, 13 % less time than trapezoidal at 1 | yes |
 | `loop_dc`'s loop at `xtrtol=2`, again after the OTA1 and bias repairs | gear at `trtol` 1, tt | sinc2 mean 0.40540 against 0.40552 (0.012 % FS), loop width 480.921 against 480.851 ns (0.015 %) | yes |
-| `loop_dc`'s deck with `rshunt=1e12` | the same deck without it (CI of afe447f) and gear at `trtol` 1 | at tt sinc2 mean 0.40540 both, width 480.922 against 480.921 ns; the two samples that stalled in CI ran through, within 0.025 % FS of their gear restarts; no stall in four loops | yes |
+| `loop_dc`'s deck with `rshunt=1e12` | the same deck without it (CI of afe447f) and gear at `trtol` 1 | at tt sinc2 mean 0.40540 both, width 480.922 against 480.921 ns; the two samples that stalled in CI ran through, within 0.025 % FS of their gear restarts; no stall in four trial loops nor in the six of the CI of 89b7f19 | yes |
 | `loop_dc`'s trim sweep at `xtrtol=2` | the sweep at `trtol` 1 | all 16 widths within 0.01 ns, the same code, 11 % less time | yes |
 | gear at `xtrtol=2` for the loop's first try | trapezoidal at `xtrtol=2` | one of four loops at tt (nominal and three samples) stalled after about 215 clocks | no |
 | `loop_dc`'s loop at `xtrtol` 3 or 7 | `xtrtol=2` | one pulse in ten to twenty 2.4 % short (trigger latch flips), up to 35 % less time | no |
@@ -114,14 +113,15 @@ simulations. Every change of simulator setting was checked once against the stri
 
 The three loops that stalled in the runs of commit afe447f (two in its CI run, one in the gear trial)
 all stopped at the window's close, 0.747 T into their clock, with Newton failing rather than the
-truncation error naming a node.
+truncation error naming a node. With the node shunt, none of the six loops of the CI run of 89b7f19
+stalled.
 
 ## Drawn blocks
 
 The DAC, the trim array and the monostable are drawn by KLayout scripts on the kit's PCells
 (`layout/`, `make layout`, pictures in `doc/` by `make pictures`). Each has a sign-off configuration
 of its own for DRC, LVS, extraction and one row on the extracted netlist (figures from the CI run of
-commit afe447f). In `signoff/lecmono.toml` the monostable, with the trim array inside its layout, and
+commit 89b7f19). In `signoff/lecmono.toml` the monostable, with the trim array inside its layout, and
 the DAC are simulated as extracted. Magic writes each finger of a multi-finger device as a device of
 its own, so `flow/merge_fingers.py` joins parallel fingers back into the PCell's ng-finger devices
 (182 into 48 in the monostable, 56 into 32 in the DAC), and both blocks' own configurations and the
@@ -262,7 +262,7 @@ model at -6 dBFS over 2^16 clocks with seed 1:
 
 The end-path gates (comparator output to the window) are left out of width_jitter. At tt each
 start-path gate adds 0.1 to 0.6 ps and all seven 1.0 ps (0.8 to 1.4 ps over the corners), against 60
-to 70 ps from the comparator and the capacitors (CI run of commit afe447f). `loop_dc`
+to 70 ps from the comparator and the capacitors (CI run of commit 89b7f19). `loop_dc`
 runs the same model noiseless for its own DC input, decisions and release time, with the width and
 start of that run's own windows, and prints the difference of the two sinc2 means as
 `model_error_pct`.
