@@ -107,6 +107,25 @@ vthr xdut.vth 0 dc {threshold} ac 0
 """.format(common=common_lines(header, netlist, pdk_root, fixed_code(code)), threshold=threshold)
 
 
+def comparator_noise_and_caps(deck, header, netlist, pdk_root, code, threshold, delay):
+    """Comparator noise up to 1/(2 td) with both inputs at the threshold, and each input's capacitance."""
+    deck.write_text(noise_deck(header, netlist, pdk_root, code, threshold))
+    session = Session(deck, deck.with_suffix(".log"))
+    try:
+        session.run(f"noise v(xdut.o1) vramp dec 40 {NOISE_START_HZ} {1 / (2 * delay):.6e}", "setplot noise2")
+        noise = session.value("inoise_total")
+
+        # each input's capacitance from its current at one frequency
+        session.run(f"ac lin 1 {CAP_FREQUENCY_HZ} {CAP_FREQUENCY_HZ}")
+        timing_cap = capacitance_from_current(session.value("imag(i(vramp))"), CAP_FREQUENCY_HZ)
+        session.run("alter @vramp[acmag] = 0", "alter @vthr[acmag] = 1",
+                    f"ac lin 1 {CAP_FREQUENCY_HZ} {CAP_FREQUENCY_HZ}")
+        threshold_cap = capacitance_from_current(session.value("imag(i(vthr))"), CAP_FREQUENCY_HZ)
+    finally:
+        session.close()
+    return noise, timing_cap, threshold_cap
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -147,22 +166,8 @@ def main():
         span, drawn = time[last_period], current[last_period]
         mean_current = -np.sum(np.diff(span) * (drawn[1:] + drawn[:-1]) / 2) / (span[-1] - span[0])
 
-        # comparator noise up to 1/(2 td), and the two capacitors
-        deck = folder / "jitter_noise.sp"
-        deck.write_text(noise_deck(header, netlist, pdk_root, code, vth))
-        session = Session(deck, folder / "jitter_noise.log")
-        try:
-            session.run(f"noise v(xdut.o1) vramp dec 40 {NOISE_START_HZ} {1 / (2 * delay):.6e}", "setplot noise2")
-            comparator_noise = session.value("inoise_total")
-
-            # each input's capacitance from its current at one frequency
-            session.run(f"ac lin 1 {CAP_FREQUENCY_HZ} {CAP_FREQUENCY_HZ}")
-            timing_cap = capacitance_from_current(session.value("imag(i(vramp))"), CAP_FREQUENCY_HZ)
-            session.run("alter @vramp[acmag] = 0", "alter @vthr[acmag] = 1",
-                        f"ac lin 1 {CAP_FREQUENCY_HZ} {CAP_FREQUENCY_HZ}")
-            threshold_cap = capacitance_from_current(session.value("imag(i(vthr))"), CAP_FREQUENCY_HZ)
-        finally:
-            session.close()
+        comparator_noise, timing_cap, threshold_cap = comparator_noise_and_caps(
+            folder / "jitter_noise.sp", header, netlist, pdk_root, code, vth, delay)
     except (BenchError, SpiceError, ValueError) as error:
         print("jitter: %s" % error, file=sys.stderr)
         return 1

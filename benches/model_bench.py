@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
-from jitter import (JITTER_STEP, BenchError, capacitance_from_current, common_lines, fixed_code, last_pulse,
-                    noise_deck, threshold_crossing)
+from jitter import (JITTER_STEP, BenchError, capacitance_from_current, common_lines, comparator_noise_and_caps,
+                    fixed_code, last_pulse, threshold_crossing)
 from session import Session, SpiceError, environment_corner, read_columns
 
 from model import loop, spectrum  # noqa: E402
@@ -182,18 +182,8 @@ def monostable(folder, header, netlist, pdk_root, vdd, temp):
         slopes[name] = abs(ahead - behind) / (2 * EDGE_SPAN)
 
     # comparator noise up to 1/(2 td), and kT/C of the timing and threshold capacitors
-    deck = folder / "comparator_noise.sp"
-    deck.write_text(noise_deck(header, netlist, pdk_root, code, threshold))
-    session = Session(deck, folder / "comparator_noise.log")
-    try:
-        session.run(f"noise v(xdut.o1) vramp dec 40 1e3 {1 / (2 * (fired[0] - cross)):.6e}", "setplot noise2")
-        comparator_noise = session.value("inoise_total")
-        session.run("ac lin 1 1e6 1e6")
-        timing_cap = capacitance_from_current(session.value("imag(i(vramp))"), 1e6)
-        session.run("alter @vramp[acmag] = 0", "alter @vthr[acmag] = 1", "ac lin 1 1e6 1e6")
-        threshold_cap = capacitance_from_current(session.value("imag(i(vthr))"), 1e6)
-    finally:
-        session.close()
+    comparator_noise, timing_cap, threshold_cap = comparator_noise_and_caps(
+        folder / "comparator_noise.sp", header, netlist, pdk_root, code, threshold, fired[0] - cross)
     width_jitter = measure.jitter([measure.ktc_noise(timing_cap, temp), measure.ktc_noise(threshold_cap, temp),
                                    comparator_noise], slope)
     delay_parts = stage_jitter(folder, header, netlist, pdk_root, code, vdd, slopes)
