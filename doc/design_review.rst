@@ -92,7 +92,7 @@ other blocks are schematic with estimated wire loads.
      - All 16 trim widths come from one transient, and ``minutes`` of ``loop_dc`` is set from a
        timed 20-clock run of the whole macro
      - CI log
-     - Not met: 34 minutes and 213 CPU-minutes on 8 cores in the run of commit 89b7f19; see case 12
+     - Not met: 29.8 minutes and 199 CPU-minutes on 8 cores in the run of commit 7d9e0c3; see case 12
    * - 11
      - OTA1's 1/f noise alone (122 uV in band against 25 uV) limits the SNDR to about 67 dB
      - serious
@@ -107,8 +107,8 @@ other blocks are schematic with estimated wire loads.
        integration, each checked once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 34 minutes and 213 CPU-minutes on 8 cores on an idle machine in the run of commit
-       89b7f19, with no loop stalled (47 and 237 in that of afe447f, where two loops stalled and
+     - Not met: 199 CPU-minutes (wall time 29.8 minutes, met) on 8 cores on an idle machine in the run
+       of commit 7d9e0c3, with no loop stalled (34 and 213 in that of 89b7f19) (47 and 237 in that of afe447f, where two loops stalled and
        restarted); listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives

@@ -63,8 +63,10 @@ every row was met at all nine. The closest is the trimmed width at ff MOS with t
 ### Run time
 
 The CI run of commit 89b7f19, on an otherwise idle machine, took 34 minutes of wall time and 213
-CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes on 8 cores, so `ci-time` stays in
-`signoff/pending`. No loop stalled in it. In the run of commit afe447f, before the loop's deck had
+CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes on 8 cores. No loop stalled in it.
+The run of commit 7d9e0c3, which only merged a shared noise session of `jitter` and `model` and gave
+the same figures, took 29.8 minutes and 199 CPU-minutes, so the wall time is met and the CPU time is
+not, and `ci-time` stays in `signoff/pending`. In the run of commit afe447f, before the loop's deck had
 its node shunt, two of the six `loop_dc` loops stopped with "timestep too small" as the window closed
 and ran again from their first clock, and that run took 47 minutes and 237 CPU-minutes. The measured
 column sums the wall time of each bench's runs in the run of 89b7f19 (from the times of their files).
