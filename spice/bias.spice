@@ -33,7 +33,7 @@ xo2 okx nbias oks vss sg13_lv_nmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=39u pd=3
 xr2 oks vss vss rppd w=0.5u l=256u
 xo3 okx pd vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * The start-up pulls pbias down ahead of nbias, so the unit copy outruns the replica until st falls.
-* Hold okx low while st is high, which only settles some ten ns after the currents.
+* Hold okx low while st is high. st falls as nbias comes within about 10 mV of its final value.
 xo8 okx st vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xo4 okb okx vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xo5 okb okx vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
