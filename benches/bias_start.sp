@@ -8,7 +8,7 @@ rpd pdin pd 1k
 vpdb pdbin 0 pwl(0 0 {trelease} 0 {trelease+5n} {vdd})
 rpdb pdbin pdb 1k
 
-xbias vdd 0 pd pdb nbias pbias bias_ok bias
+xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias
 
 * gate load of the macro's mirrors, about 110 NMOS and 50 PMOS units
 xloadn sinkd nbias 0 0 sg13_lv_nmos w=220u l=2u ng=110 as=75p ad=75p ps=440u pd=440u

@@ -61,8 +61,8 @@ vgnd vss 0 0
 {trim}
 
 * device and its loads
-xbias vdd vss pd pdb nbias pbias bias_ok bias
-xdut vddm vss clk pd pdb t0 t1 t2 t3 nbias pbias window monostable
+xbias vdd vss pd pdb nbias pbias ncomp bias_ok bias
+xdut vddm vss clk pd pdb t0 t1 t2 t3 ncomp pbias window monostable
 cwin window vss 20f
 xload1 load1 window vdd vss sg13g2_inv_1
 xload2 load2 window vdd vss sg13g2_inv_1

@@ -11,7 +11,7 @@ cpd pd 0 20f
 vpdb pdb_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
 rpdb pdb_source pdb 1k
 cpdb pdb 0 20f
-xbias vdd 0 pd pdb nbias pbias bias_ok bias
+xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias
 cok bias_ok 0 10f
 
 * code 8, each pin through 1 kOhm
@@ -32,7 +32,7 @@ ctrim3 trim3 0 20f
 vclock clk_source 0 pulse(0 {vdd} 0 2n 2n 974.5625n 1953.125n)
 rclock clk_source clk 1k
 cclock clk 0 20f
-xmono vdd 0 clk pd pdb trim0 trim1 trim2 trim3 nbias pbias window monostable
+xmono vdd 0 clk pd pdb trim0 trim1 trim2 trim3 ncomp pbias window monostable
 cwindow window 0 20f
 
 .save v(window)

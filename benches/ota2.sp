@@ -9,7 +9,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
-xbias vdd 0 pd pdb nbias pbias bias_ok bias
+xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias
 cok bias_ok 0 10f
 
 * common mode, references and inputs, all at vcm

@@ -16,12 +16,12 @@ def deck(header, netlist):
              "vsupply vdd 0 {vdd}",
              "vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)", "rpd pd_source pd 1k", "cpd pd 0 20f",
              "xpdinv pdb pd vdd 0 sg13g2_inv_1",
-             "xbias vdd 0 pd pdb nbias pbias bias_ok bias",
+             "xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias",
              *clock_source("clk"),
              # the macro's gated clock reaches the monostable through two kit inverters
              "xclk1 clk_b clk vdd 0 sg13g2_inv_2", "xclk2 gclk clk_b vdd 0 sg13g2_inv_4",
              *trim_sources(["trim0", "trim1", "trim2", "trim3"]),
-             "xmono vdd 0 gclk pd pdb trim0 trim1 trim2 trim3 nbias pbias window monostable",
+             "xmono vdd 0 gclk pd pdb trim0 trim1 trim2 trim3 ncomp pbias window monostable",
              # next stages, as in the macro: the DAC's window buffer and the buffered test output
              "xload1 window_b window vdd 0 sg13g2_inv_1",
              "xwin1 window_tb window vdd 0 sg13g2_inv_1", "xwin2 winout window_tb vdd 0 sg13g2_inv_4",

@@ -3,7 +3,7 @@
 
 * power-down and bias
 xpdinv pdb pd vdd vss sg13g2_inv_1
-xbias vdd vss pd pdb nbias pbias bias_ok bias
+xbias vdd vss pd pdb nbias pbias ncomp bias_ok bias
 
 * sequencer: the benches define it, as co-simulated RTL or as the synthesised kit-cell netlist
 xseq clk pd bias_ok gclk_seq rst_seq ready_seq vdd vss sequencer
@@ -22,7 +22,7 @@ xint2 vdd vss x1p x1n dac2p dac2n x2p x2n vcm nbias pbias pd pdb rst rstb integr
 
 * quantiser, pulse timing and feedback
 xcmp vdd vss gclk x2p x2n q qb comparator
-xmono vdd vss gclk pd pdb trim0 trim1 trim2 trim3 nbias pbias window monostable
+xmono vdd vss gclk pd pdb trim0 trim1 trim2 trim3 ncomp pbias window monostable
 xdac vdd vss q qb window vrefp vrefn vcm dac1p dac1n dac2p dac2n dac
 
 * routing between blocks (estimates)
@@ -40,6 +40,7 @@ cwwin window vss 20f
 cwclk gclk vss 30f
 cwnb nbias vss 60f
 cwpb pbias vss 60f
+cwnc ncomp vss 60f
 
 * outputs
 xdout1 dout_b q vdd vss sg13g2_inv_1
