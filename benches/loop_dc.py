@@ -32,6 +32,8 @@ LOOP_TRTOL = 2
 # middle of the clock source's 2 ns rising edge, the sampling instant
 EDGE = 1e-9
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+# the shared bias lines at the OTAs' gates
+BIAS_LINES = ["v(xdut.nbias)", "v(xdut.pbias)"]
 
 
 def sequencer_cosim(folder):
@@ -103,7 +105,8 @@ def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, trtol, nam
             session.run(f"set xtrtol={trtol}")
         session.run(f"alterparam vin={vin}")
         set_code(session, code, vdd, temp)
-        session.run("save v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
+        saved = " ".join(["v(dout)", "v(ready)", "v(xdut.window)", *STATES, *BIAS_LINES])
+        session.run("save " + saved)
         parts = max(1, clocks // PROGRESS_CLOCKS)
 
         def progress(part, count):
@@ -111,7 +114,7 @@ def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, trtol, nam
 
         session.transient("5n", clocks * PERIOD, max_step, parts, progress, retry=False)
         data = folder / f"{name}.txt"
-        session.run(f"wrdata {data} v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
+        session.run(f"wrdata {data} {saved}")
     finally:
         session.close()
     return data
@@ -174,7 +177,7 @@ def main():
             if "too small" not in str(error) or attempt == len(attempts) - 1:
                 raise
 
-    time, (dout, ready, window, x1p, x1n, x2p, x2n) = read_columns(data, 7)
+    time, (dout, ready, window, x1p, x1n, x2p, x2n, nbias, pbias) = read_columns(data, 9)
     released = measure.crossings(time, ready, vdd / 2, 1)
     if not len(released):
         raise SpiceError("ready never rose, so the integrators were never released")
@@ -192,6 +195,10 @@ def main():
     print(f"ready_us = {released[0] * 1e6:.3f}")
     print(f"x1_peak_v = {np.max(np.abs(x1n - x1p)[late]):.4f}")
     print(f"x2_peak_v = {np.max(np.abs(x2p - x2n)[late]):.4f}")
+    # over the running clocks after release
+    print(f"nbias_ripple_mv = {measure.ripple(time, nbias, edges[0]) * 1e3:.4f}")
+    print(f"pbias_ripple_mv = {measure.ripple(time, pbias, edges[0]) * 1e3:.4f}")
+    print(f"x1_cm_ripple_mv = {measure.ripple(time, (x1p + x1n) / 2, edges[0]) * 1e3:.4f}")
     print(f"loop_width_ns = {widths.mean() * 1e9:.4f}")
     print(f"loop_width_spread_ns = {(widths.max() - widths.min()) * 1e9:.4f}")
     print(f"density = {bits.mean():.5f}")

@@ -70,6 +70,17 @@ def sample_bits(time, value, level, edges):
     return (np.interp(edges, time, value) > level).astype(int)
 
 
+def ripple(time, value, start):
+    """Peak-to-peak excursion of a waveform from start to its end."""
+    time, value = _waveform(time, value)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("the waveform holds a value that is not finite")
+    later = time >= start
+    if np.count_nonzero(later) < 2:
+        raise ValueError("the ripple is asked for past the waveform's end")
+    return float(np.ptp(value[later]))
+
+
 BOLTZMANN = 1.380649e-23
 
 

@@ -183,3 +183,21 @@ def test_change_out_of_order_or_range_fails(before, after):
 def test_change_of_a_garbled_waveform_fails():
     with pytest.raises(ValueError):
         measure.change([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, 1.5)
+
+
+def test_ripple_of_a_sine_after_a_step():
+    time = np.linspace(0, 10e-6, 10001)
+    # a 100 mV settling step, then a 2 mV peak-to-peak sine from 2 us on
+    value = 0.25 + 0.1 * (time < 1e-6) + 1e-3 * np.sin(2 * np.pi * 512e3 * time)
+    assert measure.ripple(time, value, 2e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert measure.ripple(time, value, 0.0) == pytest.approx(0.102, rel=1e-2)
+
+
+def test_ripple_past_the_end_or_garbled_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        measure.ripple(time, np.zeros(11), 2e-6)
+    with pytest.raises(ValueError):
+        measure.ripple(time, np.full(11, np.nan), 0.0)
+    with pytest.raises(ValueError):
+        measure.ripple(time, np.zeros(10), 0.0)
