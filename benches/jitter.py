@@ -20,6 +20,9 @@ KICK_LEAD = 2e-9
 # At 2 ns the trigger latch could flip within one step as the comparator began to rise (schematic,
 # fast), closing the window before the comparator output reached mid-rail.
 JITTER_STEP = "0.5n"
+# supply step for the width's sensitivity, 100 ns before the crossing of the last pulse
+SUPPLY_STEP = 10e-3
+SUPPLY_LEAD = 100e-9
 
 
 class BenchError(Exception):
@@ -52,9 +55,10 @@ def common_lines(header, netlist, pdk_root, trim_lines):
 .include {netlist}
 .include {cells}
 
-* supplies, the monostable on its own source
-vsup vdd 0 {{vdd}}
-vmono vddm 0 {{vdd}}
+* supplies, the monostable on its own source; both step by vstep at tstep
+.param vstep=0 tstep=1
+vsup vdd 0 pwl(0 {{vdd}} {{tstep}} {{vdd}} {{tstep + 1n}} {{vdd + vstep}})
+vmono vddm 0 pwl(0 {{vdd}} {{tstep}} {{vdd}} {{tstep + 1n}} {{vdd + vstep}})
 vgnd vss 0 0
 
 * trim code through 1 kOhm
@@ -62,7 +66,9 @@ vgnd vss 0 0
 
 * device and its loads
 xbias vdd vss pd pdb nbias pbias ncomp bias_ok bias
-xdut vddm vss clk pd pdb t0 t1 t2 t3 ncomp pbias window monostable
+* the comparator's gate line, shifted in .noise to its value at the transient's crossing
+vgate ncomp_gate ncomp dc 0
+xdut vddm vss clk pd pdb t0 t1 t2 t3 ncomp_gate pbias window monostable
 cwin window vss 20f
 xload1 load1 window vdd vss sg13g2_inv_1
 xload2 load2 window vdd vss sg13g2_inv_1
@@ -107,12 +113,18 @@ vthr xdut.vth 0 dc {threshold} ac 0
 """.format(common=common_lines(header, netlist, pdk_root, fixed_code(code)), threshold=threshold)
 
 
-def comparator_noise_and_caps(deck, header, netlist, pdk_root, code, threshold, delay):
-    """Comparator noise up to 1/(2 td) with both inputs at the threshold, and each input's capacitance."""
+def comparator_noise_and_caps(deck, header, netlist, pdk_root, code, threshold, delay, gate):
+    """Comparator noise up to 1/(2 td) with both inputs at the threshold, and each input's capacitance.
+
+    The tail wakes with each pulse and lifts its own gate line, so the line is shifted from its
+    static value to gate, its value at the transient's crossing. Returns the shift as well."""
     deck.write_text(noise_deck(header, netlist, pdk_root, code, threshold))
     session = Session(deck, deck.with_suffix(".log"))
     try:
-        session.run(f"noise v(xdut.o1) vramp dec 40 {NOISE_START_HZ} {1 / (2 * delay):.6e}", "setplot noise2")
+        session.run("op")
+        shift = gate - session.value("v(ncomp)")
+        session.run(f"alter vgate dc = {shift:.6e}",
+                    f"noise v(xdut.o1) vramp dec 40 {NOISE_START_HZ} {1 / (2 * delay):.6e}", "setplot noise2")
         noise = session.value("inoise_total")
 
         # each input's capacitance from its current at one frequency
@@ -123,7 +135,7 @@ def comparator_noise_and_caps(deck, header, netlist, pdk_root, code, threshold, 
         threshold_cap = capacitance_from_current(session.value("imag(i(vthr))"), CAP_FREQUENCY_HZ)
     finally:
         session.close()
-    return noise, timing_cap, threshold_cap
+    return noise, timing_cap, threshold_cap, shift
 
 
 def main():
@@ -147,14 +159,26 @@ def main():
         try:
             code, _, _ = trim_code(session, "v(window)", folder)
             set_code(session, code, supply, temperature)
-            session.run("save v(window) v(xdut.ramp) v(xdut.vth) v(xdut.comp) i(vmono)")
+            session.run("save v(window) v(xdut.ramp) v(xdut.vth) v(xdut.comp) i(vmono) v(ncomp)")
             session.transient("0.1n", PERIOD * (PULSES + 1.25), JITTER_STEP)
-            session.run(f"wrdata {folder / 'tran.txt'} v(window) v(xdut.ramp) v(xdut.vth) v(xdut.comp) i(vmono)")
+            session.run(f"wrdata {folder / 'tran.txt'} v(window) v(xdut.ramp) v(xdut.vth) v(xdut.comp) i(vmono) "
+                        "v(ncomp)")
+            time, (window, ramp, threshold, comparator, current, gate) = read_columns(folder / "tran.txt", 6)
+            start, end = last_pulse(time, window, supply / 2)
+            cross = threshold_crossing(time, ramp, threshold, start, end)
+
+            # the same run with both supplies stepped up shortly before the last crossing
+            session.run(f"alterparam vstep={SUPPLY_STEP}", f"alterparam tstep={cross - SUPPLY_LEAD:.9e}", "reset",
+                        "save v(window)")
+            session.transient("0.1n", PERIOD * (PULSES + 1.25), JITTER_STEP)
+            session.run(f"wrdata {folder / 'step.txt'} v(window)")
         finally:
             session.close()
-        time, (window, ramp, threshold, comparator, current) = read_columns(folder / "tran.txt", 5)
-        start, end = last_pulse(time, window, supply / 2)
-        cross = threshold_crossing(time, ramp, threshold, start, end)
+        stepped_time, (stepped,) = read_columns(folder / "step.txt", 1)
+        stepped_start, stepped_end = last_pulse(stepped_time, stepped, supply / 2)
+        if abs(stepped_start - start) > PERIOD / 4:
+            raise BenchError("the stepped run's last pulse is not the same pulse")
+        sensitivity = ((stepped_end - stepped_start) - (end - start)) / SUPPLY_STEP
         fired = [t for t in measure.crossings(time, comparator, supply / 2, 1) if t > cross]
         if not fired or fired[0] > end:
             raise BenchError("comparator output never rises after the crossing")
@@ -166,8 +190,9 @@ def main():
         span, drawn = time[last_period], current[last_period]
         mean_current = -np.sum(np.diff(span) * (drawn[1:] + drawn[:-1]) / 2) / (span[-1] - span[0])
 
-        comparator_noise, timing_cap, threshold_cap = comparator_noise_and_caps(
-            folder / "jitter_noise.sp", header, netlist, pdk_root, code, vth, delay)
+        gate_at_cross = float(np.interp(cross, time, gate))
+        comparator_noise, timing_cap, threshold_cap, gate_shift = comparator_noise_and_caps(
+            folder / "jitter_noise.sp", header, netlist, pdk_root, code, vth, delay, gate_at_cross)
     except (BenchError, SpiceError, ValueError) as error:
         print("jitter: %s" % error, file=sys.stderr)
         return 1
@@ -194,6 +219,8 @@ def main():
     print("timing_cap_pf = %.4f" % (timing_cap * 1e12))
     print("threshold_cap_pf = %.4f" % (threshold_cap * 1e12))
     print("current_ua = %.2f" % (mean_current * 1e6))
+    print("gate_shift_mv = %.3f" % (gate_shift * 1e3))
+    print("supply_step_ns_per_mv = %.4f" % (sensitivity * 1e9 * 1e-3))
     return 0
 
 

@@ -147,7 +147,7 @@ def monostable(folder, header, netlist, pdk_root, vdd, temp):
                  "rpd pds pd 1k", "rpdb pdbs pdb 1k", "cpd pd vss 20f", *clock_source("clkin")]
     deck = folder / "monostable.sp"
     deck.write_text(monostable_deck(header, netlist, pdk_root, trim_sources(["t0", "t1", "t2", "t3"]), powerdown))
-    nodes = ["v(window)", "v(xdut.ramp)", "v(xdut.vth)", "v(xdut.comp)", "v(clkin)",
+    nodes = ["v(window)", "v(xdut.ramp)", "v(xdut.vth)", "v(xdut.comp)", "v(clkin)", "v(ncomp)",
              *sorted({f"v({stage[2]})" for stage in STAGES} - {"v(window)"})]
     session = Session(deck, folder / "monostable.log")
     try:
@@ -182,8 +182,9 @@ def monostable(folder, header, netlist, pdk_root, vdd, temp):
         slopes[name] = abs(ahead - behind) / (2 * EDGE_SPAN)
 
     # comparator noise up to 1/(2 td), and kT/C of the timing and threshold capacitors
-    comparator_noise, timing_cap, threshold_cap = comparator_noise_and_caps(
-        folder / "comparator_noise.sp", header, netlist, pdk_root, code, threshold, fired[0] - cross)
+    gate = float(np.interp(cross, time, wave["v(ncomp)"]))
+    comparator_noise, timing_cap, threshold_cap, _ = comparator_noise_and_caps(
+        folder / "comparator_noise.sp", header, netlist, pdk_root, code, threshold, fired[0] - cross, gate)
     width_jitter = measure.jitter([measure.ktc_noise(timing_cap, temp), measure.ktc_noise(threshold_cap, temp),
                                    comparator_noise], slope)
     delay_parts = stage_jitter(folder, header, netlist, pdk_root, code, vdd, slopes)
