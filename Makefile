@@ -51,7 +51,7 @@ test: sequencer
 
 # the main job: the whole transistor loop at the typical corner, with its progress from the bench's log
 LOOP_LOG := build/signoff/lecmono.sim.loop_dc/spec/loop_dc/tt/command.log
-loop: sequencer
+loop: sequencer layout
 	@signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0 > $(BUILD)/loop.out 2>&1 & pid=$$!; \
 	tail -F -q --pid=$$pid $(LOOP_LOG) 2>/dev/null | grep --line-buffered '^loop_dc:'; \
 	wait $$pid; status=$$?; cat $(BUILD)/loop.out; exit $$status
@@ -70,7 +70,7 @@ sweep:
 
 # the datasheet's plots in doc/ from a sign-off run's spec folder and the loop model, outside CI
 # the drawn blocks' benches on their schematics, beside the extracted figures in the datasheet
-schematic: sequencer
+schematic: sequencer layout
 	mkdir -p $(BUILD)
 	signoff sim signoff/lecmono.toml pulse jitter --corner tt,slow,fast --schematic --samples 0 \
 		--out $(BUILD)/schematic > $(BUILD)/schematic.log 2>&1; status=$$?; tail -n 20 $(BUILD)/schematic.log; exit $$status

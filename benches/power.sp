@@ -1,4 +1,4 @@
-* power: active power with the loop running, then supply and reference current in power-down
+* power: the macro running, then in power-down, for benches/power.py, which runs the transient and measures
 
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/lecmono.spice
@@ -26,44 +26,14 @@ vclock clk_source 0 pulse(0 {vdd} {period} 2n 2n {period/2 - 2n} {period})
 rclock clk_source clk 1k
 vpd pd_source 0 pwl(0 {vdd} {tpd} {vdd} {tpd + 5n} 0 {tdown} 0 {tdown + 5n} {vdd})
 rpd pd_source pd 1k
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 {vdd}
+* the trim code that the monostable alone picks at 27 C and 1.2 V
+.param bit0=0 bit1=0 bit2=0 bit3=1
+vtrim0 trim0 0 {bit0*vdd}
+vtrim1 trim1 0 {bit1*vdd}
+vtrim2 trim2 0 {bit2*vdd}
+vtrim3 trim3 0 {bit3*vdd}
 
 xdut vdd 0 inp inn vcm vrefp vrefn clk pd trim0 trim1 trim2 trim3 dout ready winout lecmono
 cdout dout 0 50f
 cready ready 0 20f
 cwinout winout 0 1p
-
-.control
-save i(vsupply) i(vrefhigh) i(vreflow) i(vcommon) i(vinplus) i(vinminus) v(vdd) v(ready) v(xdut.window)
-* longest step 20 ns: against 5 ns the active power moved by 0.3 % and the power-down current by
-* under 0.01 %, and the run takes a third less time
-tran 5n 120u 0 20n
-meas tran supply find v(vdd) at=20u
-let half = supply/2
-meas tran readyat when v(ready)=half rise=1
-meas tran idd_active avg i(vsupply) from=20u to=31u
-let active_uw = -idd_active*supply*1e6
-print active_uw
-meas tran window_left find v(xdut.window) at=60u
-let window_left_v = abs(window_left)
-print window_left_v
-meas tran idd_down avg i(vsupply) from=90u to=120u
-meas tran irefp_down avg i(vrefhigh) from=90u to=120u
-meas tran irefn_down avg i(vreflow) from=90u to=120u
-meas tran icm_down avg i(vcommon) from=90u to=120u
-let supply_na = -idd_down*1e9
-let reference_na = (abs(irefp_down) + abs(irefn_down))*1e9
-let vcm_na = abs(icm_down)*1e9
-print supply_na reference_na vcm_na
-* everything the macro draws in power-down, references and common mode included
-let pd_na = supply_na + reference_na + vcm_na
-print pd_na
-* The closed window holds the DAC resistors at vcm, so a full-scale input still drives each input.
-meas tran iinp_down avg i(vinplus) from=90u to=120u
-meas tran iinn_down avg i(vinminus) from=90u to=120u
-let input_down_ua = max(abs(iinp_down), abs(iinn_down))*1e6
-print input_down_ua
-.endc
