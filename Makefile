@@ -4,7 +4,7 @@ STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 
-.PHONY: all sequencer layout pictures test loop crossings flow sweep schematic plots clean
+.PHONY: all sequencer layout pictures test loop crossings flow sweep schematic plots datasheet clean
 
 all: sequencer layout
 
@@ -77,6 +77,14 @@ schematic: sequencer
 
 plots:
 	python3 -m model.plots build/signoff/lecmono/spec --schematic $(BUILD)/schematic/spec
+
+# The datasheet's results table from a sign-off run and make schematic, outside CI; RUN names the run
+# (RUN="the clean-clone CI run of commit 1234567"). The configurations are named one by one because
+# signoff sim leaves spec folders of its own beside theirs (lecmono.sim.loop_dc from make loop).
+CONFIGURATIONS := lecmono dac trim_array monostable
+datasheet:
+	python3 -m model.datasheet $(CONFIGURATIONS:%=$(BUILD)/signoff/%/spec) --schematic $(BUILD)/schematic/spec \
+		--run "$(RUN)" --out doc/results.rst
 
 clean:
 	rm -rf $(BUILD)

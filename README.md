@@ -312,6 +312,11 @@ run on their schematics (`make schematic`, about 20 CPU-minutes):
 
     make schematic plots
 
+The datasheet's results table, `doc/results.rst`, from the same spec folders of all four
+configurations and of `make schematic`, with the run that they come from:
+
+    make datasheet RUN="the clean-clone CI run of commit 1234567"
+
 CI (`.ci/run`) builds the sequencer and the layouts, runs the tests and `signoff run` on every
 configuration in `signoff/` side by side, and prints its wall and CPU time. `make layout` draws the
 DAC, the trim array and the monostable into `build/gds/` and writes the monostable's extraction with
