@@ -139,12 +139,11 @@ LINES = [
 
     # loads on the chip's references while the loop runs
     *sharing(Line("Current from vrefp, average", "", "", "", "", "", figure="vrefp_source_ua"),
-          Line("Current from vrefp, peak", "", "", "", "", "", figure="vrefp_peak_ua"),
+          Line("Current from vrefp, during the window", "", "", "", "", "", figure="vrefp_window_ua"),
           Line("Current into vrefn, average", "", "", "", "", "", figure="vrefn_sink_ua"),
-          Line("Current into vrefn, peak", "", "", "", "", "", figure="vrefn_peak_ua"),
+          Line("Current into vrefn, during the window", "", "", "", "", "", figure="vrefn_window_ua"),
           Line("Current from vcm, average", "", "", "", "", "", figure="vcm_source_ua"),
-          Line("Current from vcm, peak", "", "", "", "", "", figure="vcm_peak_ua"),
-          Line("Current from vcm, trough", "", "", "", "", "", figure="vcm_trough_ua"),
+          Line("Current from vcm, during the window", "", "", "", "", "", figure="vcm_window_ua"),
           condition="loop running", limit="reported", unit="uA", level="transistors", bench="power"),
 
     # drawn blocks on their own

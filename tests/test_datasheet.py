@@ -159,7 +159,7 @@ def test_number(value, digits, text):
 def test_printed_figures():
     log = CASES / "datasheet_run.log"
     assert datasheet.printed(log, "vrefp_source_ua") == 5.12
-    assert datasheet.printed(log, "vrefp_peak_ua") == 18.73
+    assert datasheet.printed(log, "vrefp_window_ua") == 18.73
     assert datasheet.printed(log, "idd_active") == -8.405391e-05
     assert datasheet.printed(log, "active_uw") == 100.864692
 
@@ -195,7 +195,7 @@ def test_table_from_every_configuration(tmp_path):
     assert by_text["Pulse-width jitter, rms (estimate)", "85 C, 1.08 V", "schematic"] == ["81.5", "84.2", "86.8"]
     assert by_text["OTA1 input offset, 3 sigma", "30 samples, tt", "schematic"] == ["-0.47", "", "0.51"]
     assert by_text["Active power", "tt, slow, fast", "transistors"] == ["88.1", "100.9", "121.4"]
-    assert by_text["Current from vcm, trough", "loop running", "transistors"] == ["-9.50", "-9.10", "-8.70"]
+    assert by_text["Current from vcm, during the window", "loop running", "transistors"] == ["8.90", "9.40", "9.70"]
     assert by_text["Width sensitivity to a supply step", "100 ns before the crossing", "extracted"] == \
         ["0.0109", "0.0123", "0.0141"]
     assert by_text["x1 common-mode ripple", "loop running", "transistors"] == ["0.073", "0.081", "0.095"]
@@ -231,8 +231,8 @@ def run_main(root, out):
     ("monostable/spec/values.csv", "row,where", "trim_step,tt,3.36,%,layout\nrow,where", "does not begin with"),
     ("trim_array/spec/values.csv", "\n", "\nuntrimmed_width,tt,1.0,%,layout\n", "row untrimmed_width is in"),
     ("schematic/spec/values.csv", "jitter,tt,65.2,ps,schematic", "jitter,tt,65.2,ps,layout", "not a schematic run"),
-    ("lecmono/spec/power/slow/run.log", "vcm_peak_ua", "vcm_peak",
-     "slow/run.log prints no 'vcm_peak_ua = number' line"),
+    ("lecmono/spec/power/slow/run.log", "vcm_window_ua", "vcm_window",
+     "slow/run.log prints no 'vcm_window_ua = number' line"),
     ("lecmono/spec/jitter/fast/command.log", "supply_step_ns_per_mv = 0.0109", "supply_step_ns_per_mv = nan",
      "supply_step_ns_per_mv is printed as"),
 ])
