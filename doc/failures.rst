@@ -404,3 +404,39 @@ node ("cause unrecorded"), so Newton had failed rather than the truncation error
 restart from the first clock, 12 and 22 minutes in that run. With ``rshunt=1e12`` in the loop's deck
 the same samples ran through, and at tt the sinc2 mean stayed at 0.40540 and the loop width moved by
 0.001 ns. Four loops are a small trial, so a later stall still restarts under gear as before.
+
+Monostable comparator pumped the shared bias
+--------------------------------------------
+
+The monostable comparator's 72-unit tail sits at 0 V between pulses, because the timing node holds
+its pair off, and rises to about 0.5 V once the ramp wakes it. Its gate hung on nbias, which a 1 uA
+diode holds, so every pulse kicked nbias up and then down again as the window closed. In a
+whole-macro run at +0.4 FS (code 8, 20 to 40 us) nbias moved by 26.5 mV peak to peak at tt and
+33.9 mV at fast, pbias by 10.3 and 13.0 mV, and x1's common mode by 72 and 110 mV, so every current
+copied from nbias swung by tens of percent in each clock. The comparator now has a gate line of its
+own (ncomp) from its own diode with 3 pF, and nbias and pbias carry 1 pF each where they leave the
+bias block. The same run gives 0.28 and 0.34 mV on nbias, 0.03 and 0.04 mV on pbias and 6.7 and
+5.3 mV of x1 common mode at tt and fast, while ncomp itself moves by 19 to 27 mV. ``loop_dc`` prints
+both ripples and the common mode's, and rows hold the ripple at 2 mV.
+
+Active power over 150 uW at the fast corner
+-------------------------------------------
+
+The bias is a weak-inversion beta multiplier, so its unit current is PTAT over rppd: 1.02 uA at tt,
+0.71 uA at slow and 1.45 uA at fast (``bias_start``). The macro drew 120.8 uA at fast, 159.5 uW,
+where a supply split of the same run gave integrator 1 54.8 uA, integrator 2 23.3 uA, the monostable
+36.1 uA (about 30 uA of it in the comparator's two stages) and the bias 5.2 uA. The comparator's line now runs at 2/3
+of a unit, which cuts its tail to 48 uA with the jitter unchanged (63.4 against 63.2 ps at tt), and
+OTA1's second stage went from 12 to 10 units a side, which still leaves it 7 uA a side at slow for
+the 3.6 uA pulses, with its phase margin at 94 degrees. Together they take about 13 uA off at fast (split run at code 8).
+The comparator's longer delay (33 against 25 ns at tt) falls with temperature as the current rises,
+against rppd's rising RC, so the trimmed width moves less over temperature.
+
+Power bench stalled at the fast corner
+--------------------------------------
+
+With the every-corner power row the ``power`` deck ran at fast for the first time and stopped with
+"timestep too small" at node vcm, at 9.77 us before the bias change and 3.30 us after it; a 15 ns
+longest step stopped at 19.53 us, on a rising clock edge. The full-scale input overloads the loop
+there, and the stall moves with the time grid. ``power`` is now a command bench that runs the same
+circuit with a ladder of longest steps (20, 15 and 10 ns) and prints the step it used.
