@@ -59,6 +59,14 @@ xota vdd_ota 0 amp_inp amp_inn outp outn amp_vcm nbias pbias pd pdb ota2
 ccmpp outp 0 35f
 ccmpn outn 0 35f
 
+* The network again on its own, one summing node driven and every other pin held at vcm by a source of its
+* own, so that it leaves the loop above alone. Against the cap alone it gives the summing node's parasitics.
+vsumhold sum_hold 0 {vcm}
+vsumtest sum_test sum_hold dc 0 ac 1
+xsumnetwork sum_hold sum_hold sum_hold sum_hold sum_test sum_hold sum_hold sum_hold rst rstb vdd 0 integrator2_network
+vcaptest cap_test sum_hold dc 0 ac 1
+xsumcap cap_test sum_hold cint2
+
 .options method=gear reltol=1e-4
 .control
 op
@@ -103,6 +111,16 @@ print pm_deg ugf_mhz
 let late_from = 3*ugf
 meas ac late_gain_db max loop_db from=$&late_from to=1g
 print late_gain_db
+* The OTA's own gain-bandwidth gm1/Cc, from its gain at 10 kHz with the dominant pole taken out, and the
+* summing node's capacitance apart from the integrating cap: the OTA's input, per side, and the network's
+* parasitics. Both go into the loop model.
+meas ac gain_10k_db find gain_db at=10e3
+let gbw_mhz = 10e-3*10^(gain_10k_db/20)/sqrt(1 - 10^((gain_10k_db - dc_gain_db)/10))
+let input_cap = -imag((vtestp#branch - vtestn#branch)/(v(amp_inp) - v(amp_inn)))/(2*pi*frequency)
+let network_cap = imag(vcaptest#branch - vsumtest#branch)/(2*pi*frequency)
+let sum_cap = (input_cap + network_cap)*1e12
+meas ac sum_cap_pf find sum_cap at=10e3
+print gbw_mhz
 * loop gain and phase for the datasheet's plots
 wrdata ota2_loop.txt loop_db loop_deg
 
