@@ -1,12 +1,13 @@
 """loop_dc: trim at 27 C and 1.2 V, then the whole transistor loop at +0.4 FS DC; sinc2 mean over 256 clocks."""
 
 import argparse
+import json
 import sys
 
 import numpy as np
 
 from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
-from model_bench import elements, ota_gain
+from model_bench import elements, ota_figures
 from session import Session, SpiceError, environment_corner, read_columns, shorter_step
 
 from model import loop  # noqa: E402
@@ -32,6 +33,8 @@ LOOP_TRTOL = 2
 # middle of the clock source's 2 ns rising edge, the sampling instant
 EDGE = 1e-9
 STATES = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)"]
+# both ends of each Rdac1, for the charge through it
+RDAC1 = ["v(xdut.dac1p)", "v(xdut.dac1n)", "v(xdut.xint1.sump)", "v(xdut.xint1.sumn)"]
 
 
 def sequencer_cosim(folder):
@@ -103,7 +106,7 @@ def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, trtol, nam
             session.run(f"set xtrtol={trtol}")
         session.run(f"alterparam vin={vin}")
         set_code(session, code, vdd, temp)
-        session.run("save v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
+        session.run("save v(dout) v(ready) v(xdut.window) " + " ".join(STATES + RDAC1))
         parts = max(1, clocks // PROGRESS_CLOCKS)
 
         def progress(part, count):
@@ -111,10 +114,47 @@ def loop_run(folder, circuit, vin, code, vdd, temp, clocks, max_step, trtol, nam
 
         session.transient("5n", clocks * PERIOD, max_step, parts, progress, retry=False)
         data = folder / f"{name}.txt"
-        session.run(f"wrdata {data} v(dout) v(ready) v(xdut.window) " + " ".join(STATES))
+        session.run(f"wrdata {data} v(dout) v(ready) v(xdut.window) " + " ".join(STATES + RDAC1))
     finally:
         session.close()
     return data
+
+
+def rdac1_alone(folder, header, netlist):
+    """Rdac1 by itself at a pulse's voltages, from vrefp and from vrefn to vcm, as one side's value."""
+    deck = folder / "rdac1.sp"
+    deck.write_text("\n".join([
+        "* loop_dc: Rdac1 alone", f".include {header}", f".include {netlist}",
+        f".include {ROOT / 'spice' / 'integrator.spice'}",
+        "vhigh high 0 {vrefp}", "vlow low 0 {vrefn}", "vmiddle middle 0 {vcm}",
+        "xhigh high middle 0 rdac1", "xlow low middle 0 rdac1", ".end"]) + "\n")
+    session = Session(deck, folder / "rdac1.log")
+    try:
+        session.run("op")
+        return session.value("(v(high) - v(low))/(abs(i(vhigh)) + abs(i(vlow)))")
+    finally:
+        session.close()
+
+
+def pulse_charges(time, current, starts, widths, bits, falls, pulse_current):
+    """Charge in each window and in its whole clock, and the ideal charge d width pulse_current.
+
+    Each window belongs to the decision taken at the falling edge just before it, and its clock runs from the
+    sampling edge before it to the next. Windows whose clock runs past the record are left out.
+    """
+    index = np.floor((starts - falls[0]) / PERIOD).astype(int)
+    kept = (index >= 0) & (index < len(bits))
+    starts, widths, index = starts[kept], widths[kept], index[kept]
+    if np.any(starts - falls[index] > PERIOD / 4):
+        raise SpiceError("a window does not follow its falling clock edge within a quarter period")
+    clock_starts = np.floor((starts - EDGE) / PERIOD) * PERIOD + EDGE
+    inside = clock_starts + PERIOD <= time[-1]
+    if not np.any(inside):
+        raise SpiceError("no window has its whole clock in the record")
+    starts, widths, index, clock_starts = starts[inside], widths[inside], index[inside], clock_starts[inside]
+    window = measure.integrals(time, current, starts, starts + widths)
+    clock = measure.integrals(time, current, clock_starts, clock_starts + PERIOD)
+    return window, clock, (2.0 * bits[index] - 1.0) * widths * pulse_current
 
 
 def model_mean(folder, header, netlist, vdd, decisions, release, starts, widths):
@@ -125,14 +165,16 @@ def model_mean(folder, header, netlist, vdd, decisions, release, starts, widths)
     found = {"period": PERIOD, "full_scale": FULL_SCALE}
     found.update(elements(folder, header, netlist, vdd))
     found["rin1"] += SOURCE_OHMS
-    found["gain1"] = ota_gain(folder, header, netlist, "ota1")
-    found["gain2"] = ota_gain(folder, header, netlist, "ota2")
+    found.update(ota_figures(folder, header, netlist, 1))
+    found.update(ota_figures(folder, header, netlist, 2))
     found["pulse_start"] = float(np.mean((starts - EDGE) % PERIOD))
     found["pulse_width"] = float(np.mean(widths))
     found.update({name: 0.0 for name in ("comparator_offset", "comparator_delay", "noise1_white", "noise1_flicker",
                                          "noise2_white", "noise2_flicker", "width_jitter", "delay_jitter")})
-    bits = loop.run(loop.Loop.from_dict(found), INPUT_FS, decisions, release=(release - EDGE) % PERIOD, noise=False)
-    return measure.sinc2_mean(bits), found
+    (folder / "model_parameters.json").write_text(json.dumps(found, indent=1) + "\n")
+    charges = loop.rdac1_charges(loop.Loop.from_dict(found), INPUT_FS, decisions,
+                                 release=(release - EDGE) % PERIOD, noise=False)
+    return measure.sinc2_mean(charges.decisions), found, charges
 
 
 def main():
@@ -174,7 +216,7 @@ def main():
             if "too small" not in str(error) or attempt == len(attempts) - 1:
                 raise
 
-    time, (dout, ready, window, x1p, x1n, x2p, x2n) = read_columns(data, 7)
+    time, (dout, ready, window, x1p, x1n, x2p, x2n, dac1p, dac1n, sum1p, sum1n) = read_columns(data, 11)
     released = measure.crossings(time, ready, vdd / 2, 1)
     if not len(released):
         raise SpiceError("ready never rose, so the integrators were never released")
@@ -199,11 +241,26 @@ def main():
         mean = measure.sinc2_mean(bits)
         print(f"sinc2_mean = {mean:.5f}")
         print(f"error_pct = {abs(mean - INPUT_FS) * 100:.4f}")
-        predicted, found = model_mean(folder, header, netlist, vdd, len(bits), released[0], starts, widths)
+        predicted, found, charges = model_mean(folder, header, netlist, vdd, len(bits), released[0], starts, widths)
         print(f"model_rdac1_kohm = {found['rdac1'] / 1e3:.4f}")
         print(f"model_start_ns = {found['pulse_start'] * 1e9:.3f}")
         print(f"model_sinc2_mean = {predicted:.5f}")
         print(f"model_error_pct = {abs(predicted - mean) * 100:.4f}")
+
+        # Charge through Rdac1 from the summing node into the DAC, both sides, against the ideal pulses.
+        # Each sum runs over the whole run, which is what the sinc2 mean sees.
+        resistor = rdac1_alone(folder, header, netlist)
+        current = ((dac1n - sum1n) - (dac1p - sum1p)) / resistor
+        window_charge, clock_charge, ideal = pulse_charges(time, current, starts, widths, bits, edges,
+                                                           found["dac_level"] / found["rdac1"])
+        (folder / "model_run.json").write_text(json.dumps({
+            "level_fs": INPUT_FS, "clocks": len(bits), "release": (released[0] - EDGE) % PERIOD,
+            "sinc2_mean": mean, "rdac1_alone": resistor}, indent=1) + "\n")
+        print(f"rdac1_alone_kohm = {resistor / 1e3:.4f}")
+        print(f"rdac1_window_charge_pct = {measure.charge_fraction(window_charge, ideal) * 100:.3f}")
+        print(f"rdac1_clock_charge_pct = {measure.charge_fraction(clock_charge, ideal) * 100:.3f}")
+        print(f"model_rdac1_window_charge_pct = {charges.window_fraction() * 100:.3f}")
+        print(f"model_rdac1_clock_charge_pct = {charges.clock_fraction() * 100:.3f}")
     else:
         print(f"The run is too short for the sinc2 mean: {len(bits)} decisions.")
 

@@ -121,10 +121,13 @@ def integrator_noise(folder, header, netlist, index):
     return parts["rms"], white, flicker
 
 
-def ota_gain(folder, header, netlist, name):
-    session = run_deck(folder, name, include(header, netlist, f"{name}.sp"))
+def ota_figures(folder, header, netlist, index):
+    """DC gain, unity-gain angular frequency gm1/Cc and summing-node capacitance from the OTA's own bench."""
+    session = run_deck(folder, f"ota{index}", include(header, netlist, f"ota{index}.sp"))
     try:
-        return 10 ** (session.value("ac1.dc_gain_db") / 20)
+        return {f"gain{index}": 10 ** (session.value("ac1.dc_gain_db") / 20),
+                f"bandwidth{index}": 2 * math.pi * 1e6 * session.value("ac1.gbw_mhz"),
+                f"sum_cap{index}": 1e-12 * session.value("ac1.sum_cap_pf")}
     finally:
         session.close()
 
@@ -256,8 +259,8 @@ def main():
     found.update(elements(folder, header, netlist, vdd))
     rms1, found["noise1_white"], found["noise1_flicker"] = integrator_noise(folder, header, netlist, 1)
     rms2, found["noise2_white"], found["noise2_flicker"] = integrator_noise(folder, header, netlist, 2)
-    found["gain1"] = ota_gain(folder, header, netlist, "ota1")
-    found["gain2"] = ota_gain(folder, header, netlist, "ota2")
+    found.update(ota_figures(folder, header, netlist, 1))
+    found.update(ota_figures(folder, header, netlist, 2))
     timing = monostable(folder, header, netlist, pdk_root, vdd, temp)
     comparator = strongarm(folder, header, netlist, vdd)
     for name in ("pulse_start", "pulse_width", "width_jitter", "delay_jitter"):
@@ -280,6 +283,10 @@ def main():
     print(f"int2_noise_uv = {rms2 * 1e6:.3f}")
     print(f"ota1_gain_db = {20 * math.log10(found['gain1']):.2f}")
     print(f"ota2_gain_db = {20 * math.log10(found['gain2']):.2f}")
+    print(f"ota1_gbw_mhz = {found['bandwidth1'] / (2e6 * math.pi):.4f}")
+    print(f"ota2_gbw_mhz = {found['bandwidth2'] / (2e6 * math.pi):.4f}")
+    print(f"sum_cap1_pf = {found['sum_cap1'] * 1e12:.4f}")
+    print(f"sum_cap2_pf = {found['sum_cap2'] * 1e12:.4f}")
     print(f"width_ns = {found['pulse_width'] * 1e9:.3f}")
     print(f"start_ns = {found['pulse_start'] * 1e9:.3f}")
     print(f"width_jitter_ps = {found['width_jitter'] * 1e12:.2f}")

@@ -8,6 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import measure
+
 PERIOD = 1.953125e-6
 FULL_SCALE = 0.8
 DAC_LEVEL = 0.6
@@ -23,19 +25,26 @@ JITTER_MARGIN = 6.0
 
 EITHER_SIGN = {"comparator_offset"}
 NON_NEGATIVE = {"comparator_delay", "noise1_white", "noise1_flicker", "noise2_white", "noise2_flicker",
-                "width_jitter", "delay_jitter"}
-# an ideal OTA has infinite gain, which a JSON file can't hold
-MAY_BE_INFINITE = {"gain1", "gain2"}
+                "width_jitter", "delay_jitter", "sum_cap1", "sum_cap2"}
+# an ideal OTA has infinite gain and bandwidth, which a JSON file can't hold
+MAY_BE_INFINITE = {"gain1", "gain2", "bandwidth1", "bandwidth2"}
 
 
 @dataclass(frozen=True, eq=False)
 class StateSpace:
-    """x' = a x + b_input vin + b_dac d(t) + the noise columns, with the comparator on x[-1]."""
+    """x' = a x + b_input vin + b_dac d(t) + the noise columns, with the comparator on x[-1].
+
+    outputs holds the indices of V1 and V2 in x (all states when None). The current through Rdac1, from the
+    summing node into the DAC, is charge x + dac_charge d.
+    """
 
     a: np.ndarray
     b_input: np.ndarray
     b_dac: np.ndarray
     noise: tuple = ()  # (column, white, flicker) for each noise source
+    outputs: tuple = None
+    charge: np.ndarray = None
+    dac_charge: float = 0.0
 
 
 def _number(key, value):
@@ -81,6 +90,8 @@ class Loop:
 
     V1' = Vin/(Rin1 C1) - d dac_level/(Rdac1 C1) - leak1 V1
     V2' = V1/(Rin2 C2) - d dac_level/(Rdac2 C2) - leak2 V2
+
+    These hold for ideal OTAs. An OTA of finite bandwidth adds its summing node as a state (state_space).
     """
 
     period: float
@@ -96,6 +107,10 @@ class Loop:
     pulse_width: float
     gain1: float
     gain2: float
+    bandwidth1: float
+    bandwidth2: float
+    sum_cap1: float
+    sum_cap2: float
     comparator_offset: float
     comparator_delay: float
     noise1_white: float
@@ -119,8 +134,8 @@ class Loop:
                    rin1=rin1, rdac1=DAC_LEVEL * PERIOD / (SCALE1 * FULL_SCALE * K1 * c1), c1=c1,
                    rin2=rin2, rdac2=DAC_LEVEL * PERIOD / (SCALE2 * FULL_SCALE * K2 * c2), c2=c2,
                    pulse_start=PERIOD / 2, pulse_width=PERIOD / 4,
-                   gain1=math.inf, gain2=math.inf,
-                   comparator_offset=0.0, comparator_delay=0.0,
+                   gain1=math.inf, gain2=math.inf, bandwidth1=math.inf, bandwidth2=math.inf,
+                   sum_cap1=0.0, sum_cap2=0.0, comparator_offset=0.0, comparator_delay=0.0,
                    noise1_white=0.0, noise1_flicker=0.0, noise2_white=0.0, noise2_flicker=0.0,
                    width_jitter=0.0, delay_jitter=0.0)
 
@@ -166,18 +181,57 @@ class Loop:
         return (1 / self.rin2 + 1 / self.rdac2) / (self.gain2 * self.c2)
 
     def state_space(self):
-        # integrator 1 takes the input and the DAC, integrator 2 takes V1 and the DAC
-        into1 = 1 / (self.rin1 * self.c1)
-        into2 = 1 / (self.rin2 * self.c2)
-        a = np.array([[-self.leak1, 0.0],
-                      [into2, -self.leak2]])
-        b_input = np.array([into1, 0.0])
-        b_dac = -self.dac_level * np.array([1 / (self.rdac1 * self.c1), 1 / (self.rdac2 * self.c2)])
+        """V1 and V2, each after its own summing node e where its OTA has a finite bandwidth.
+
+        With i the current into a summing node from its input and DAC resistors, an ideal OTA gives
+        V' = i/C - leak V. A single-pole OTA (unity-gain angular frequency wu = gm1/Cc, DC gain A) drives
+        its output as V' = wu e - (wu/A) V, and the summing node, which holds sum_cap besides C, follows
+        (C + sum_cap) e' = i - C V'. Integrator 1 takes the input and the DAC, integrator 2 V1 and the DAC.
+        """
+        stages = [(self.rin1, self.rdac1, self.c1, self.gain1, self.bandwidth1, self.sum_cap1),
+                  (self.rin2, self.rdac2, self.c2, self.gain2, self.bandwidth2, self.sum_cap2)]
+        size = sum(2 if math.isfinite(stage[4]) else 1 for stage in stages)
+        a = np.zeros((size, size))
+        b_input = np.zeros(size)
+        b_dac = np.zeros(size)
+        noise2 = np.zeros(size)
+        charge = np.zeros(size)
+        outputs = []
+        index = 0
+        for number, (rin, rdac, c, gain, bandwidth, sum_cap) in enumerate(stages):
+            into = 1 / rin
+            feedback = 1 / rdac
+            if math.isfinite(bandwidth):
+                node, output = index, index + 1
+                node_cap = c + sum_cap
+                a[node, node] = -(into + feedback + c * bandwidth) / node_cap
+                a[node, output] = c * bandwidth / (gain * node_cap)
+                a[output, node] = bandwidth
+                a[output, output] = -bandwidth / gain
+                # the input and DAC currents enter at the summing node
+                entry, scale = node, 1 / node_cap
+                summing = np.eye(size)[node]
+            else:
+                output = index
+                a[output, output] = -(into + feedback) / (gain * c)
+                entry, scale = output, 1 / c
+                # the summing node sits at V/A
+                summing = np.eye(size)[output] / gain
+            index = output + 1
+            b_dac[entry] = -self.dac_level * feedback * scale
+            if number == 0:
+                b_input[entry] = into * scale
+                charge = feedback * summing
+            else:
+                a[entry, outputs[0]] += into * scale
+                noise2[entry] = into * scale
+            outputs.append(output)
 
         # noise 1 is referred to the input, noise 2 adds to V1 on its way through Rin2
         noise = ((b_input, self.noise1_white, self.noise1_flicker),
-                 (np.array([0.0, into2]), self.noise2_white, self.noise2_flicker))
-        return StateSpace(a, b_input, b_dac, noise)
+                 (noise2, self.noise2_white, self.noise2_flicker))
+        return StateSpace(a, b_input, b_dac, noise, outputs=tuple(outputs), charge=charge,
+                          dac_charge=self.dac_level / self.rdac1)
 
 
 @dataclass(frozen=True)
@@ -246,16 +300,44 @@ def propagators(a, durations):
     return blocks[..., :size, :size], blocks[..., :size, size:]
 
 
+def evolve(matrix, durations, vectors):
+    """exp(matrix h) v for one duration h, or for each duration with its own row v of vectors.
+
+    Durations that differ, as jitter leaves them, take one exponential at their mean and a Taylor series of
+    exp(matrix delta) v for each one's distance delta from it, which costs far less than an exponential
+    each. Distances too long for a short series fall back to an exponential each.
+    """
+    durations = np.asarray(durations, dtype=float)
+    vectors = np.asarray(vectors, dtype=float)
+    if durations.ndim == 0:
+        return vectors @ expm(durations * matrix).T
+    vectors = np.broadcast_to(vectors, durations.shape + matrix.shape[:1])
+    centre = float(durations.mean())
+    distance = durations - centre
+    reach = np.abs(matrix).sum(axis=-1).max() * np.abs(distance).max()
+    if reach > 0.5:
+        return np.einsum("...ij,...j->...i", expm(durations[..., None, None] * matrix), vectors)
+
+    # the next term is at most reach^order/order! of the vector
+    term = vectors.copy()
+    total = vectors.copy()
+    order = 0
+    while reach ** (order + 1) / math.factorial(order + 1) > 1e-17:
+        order += 1
+        term = (term @ matrix.T) * (distance[..., None] / order)
+        total += term
+    return total @ expm(centre * matrix).T
+
+
 def pulse_effect(system, period, start, end):
     """Change of the state at the next sampling edge from a pulse (d = +1) on [start, end] after an edge."""
-    # the integral of exp(a s) b_dac from 0 to h is the last column of exp([[a, b_dac], [0, 0]] h)
+    # the integral of exp(a s) b_dac from 0 to h is exp([[a, b_dac], [0, 0]] h) applied to the last unit vector
     size = len(system.a)
     augmented = np.zeros((size + 1, size + 1))
     augmented[:size, :size] = system.a
     augmented[:size, size] = system.b_dac
-    remaining = np.stack(np.broadcast_arrays(period - start, period - end))
-    integral = expm(remaining[..., None, None] * augmented)[..., :size, size]
-    return integral[0] - integral[1]
+    unit = np.eye(size + 1)[size]
+    return (evolve(augmented, period - start, unit) - evolve(augmented, period - end, unit))[..., :size]
 
 
 def pulse_response(system, period, start, width, clocks):
@@ -293,8 +375,103 @@ def run(loop, level_fs, clocks, tone_hz=None, seed=0, release=0.0, noise=True, s
 
     The input is level_fs * full_scale, DC or the amplitude of a sine at tone_hz (phase zero at the
     sampling edge before the release). The states are zero at release seconds after that edge. With
-    states=True the states at the edges (volts, one row an edge) come back as well.
+    states=True V1 and V2 at the edges (volts, one row an edge) come back as well.
     """
+    record = _simulate(loop, level_fs, clocks, tone_hz, seed, release, noise)
+    if not states:
+        return record.decisions
+    outputs = record.system.outputs
+    return record.decisions, record.states if outputs is None else record.states[:, list(outputs)]
+
+
+@dataclass(frozen=True, eq=False)
+class Charges:
+    """Charge through Rdac1, from the summing node into the DAC, for the clock of each pulse (coulombs).
+
+    window runs from the pulse's start to its end, clock from the edge that decided it to the next edge,
+    and ideal is d dac_level width / Rdac1, what an ideal OTA's summing node would pass.
+    """
+
+    decisions: np.ndarray
+    window: np.ndarray
+    clock: np.ndarray
+    ideal: np.ndarray
+
+    def window_fraction(self):
+        return measure.charge_fraction(self.window, self.ideal)
+
+    def clock_fraction(self):
+        return measure.charge_fraction(self.clock, self.ideal)
+
+
+def rdac1_charges(loop, level_fs, clocks, tone_hz=None, seed=0, release=0.0, noise=True):
+    """The run that run() makes with these arguments, and the charge through Rdac1 in each clock with a pulse.
+
+    Each clock after edges 1 to clocks - 1 is solved again in three pieces, up to its pulse, the pulse and
+    the rest, with the charge, the input and d carried as extra states of one exact system.
+    """
+    record = _simulate(loop, level_fs, clocks, tone_hz, seed, release, noise)
+    if clocks < 2:
+        raise ValueError(f"the charges need two clocks or more: {clocks}")
+    system = record.system
+    size = len(system.a)
+    charge, sine, cosine, constant = range(size, size + 4)
+    sources = list(range(size + 4, size + 4 + len(system.noise)))
+    feedback = size + 4 + len(system.noise)
+    matrix = np.zeros((feedback + 1, feedback + 1))
+    matrix[:size, :size] = system.a
+    matrix[:size, sine] = record.amplitude * system.b_input
+    matrix[:size, constant] = system.b_input
+    for index, (column, _, _) in zip(sources, system.noise):
+        matrix[:size, index] = column
+    matrix[:size, feedback] = system.b_dac
+    matrix[charge, :size] = system.charge
+    matrix[charge, feedback] = system.dac_charge
+    matrix[sine, cosine] = record.omega
+    matrix[cosine, sine] = -record.omega
+
+    # the clock after each edge from 1 to clocks - 1, from its edge state with the input's phase and noise
+    edges = np.arange(1, clocks)
+    d = 2.0 * record.decisions[:-1] - 1.0
+    start = record.pulse_start[edges]
+    end = record.pulse_end[edges]
+    state = np.zeros((len(edges), feedback + 1))
+    state[:, :size] = record.states[:-1]
+    if record.omega:
+        state[:, sine] = np.sin(record.omega * edges * loop.period)
+        state[:, cosine] = np.cos(record.omega * edges * loop.period)
+    else:
+        state[:, constant] = record.amplitude
+    for index, values in zip(sources, record.held):
+        state[:, index] = values[edges]
+
+    # up to the pulse, the pulse, the rest of the clock
+    pieces = [start, end - start, loop.period - end]
+    if not record.jittered:
+        pieces = [piece[0] for piece in pieces]
+    before = evolve(matrix, pieces[0], state)
+    before[:, feedback] = d
+    during = evolve(matrix, pieces[1], before)
+    during[:, feedback] = 0.0
+    after = evolve(matrix, pieces[2], during)
+    return Charges(decisions=record.decisions, window=during[:, charge] - before[:, charge],
+                   clock=after[:, charge], ideal=d * system.dac_charge * (end - start))
+
+
+@dataclass(frozen=True, eq=False)
+class _Record:
+    system: StateSpace
+    decisions: np.ndarray
+    states: np.ndarray
+    amplitude: float
+    omega: float
+    held: list
+    pulse_start: np.ndarray
+    pulse_end: np.ndarray
+    jittered: bool
+
+
+def _simulate(loop, level_fs, clocks, tone_hz, seed, release, noise):
     if isinstance(clocks, bool) or not isinstance(clocks, (int, np.integer)) or clocks < 1:
         raise ValueError(f"clocks must be a positive whole number: {clocks!r}")
     if not math.isfinite(level_fs):
@@ -308,6 +485,7 @@ def run(loop, level_fs, clocks, tone_hz=None, seed=0, release=0.0, noise=True, s
     system = loop.state_space()
     rng = np.random.default_rng(seed)
     amplitude = level_fs * loop.full_scale
+    omega = 0.0 if tone_hz is None else 2 * math.pi * tone_hz
 
     # Clock 0 runs from the release to edge 1, clock k from edge k to edge k + 1.
     times = period * np.arange(clocks, dtype=float)
@@ -320,25 +498,26 @@ def run(loop, level_fs, clocks, tone_hz=None, seed=0, release=0.0, noise=True, s
         drive = np.tile(amplitude * integral @ system.b_input, (clocks, 1))
         first_drive = amplitude * first_integral @ system.b_input
     else:
-        omega = 2 * math.pi * tone_hz
         drive = (tone_drive(system, amplitude, omega, period) @ np.stack([np.sin(omega * times),
                                                                           np.cos(omega * times)])).T
         first_drive = tone_drive(system, amplitude, omega, first_length) @ [math.sin(omega * release),
                                                                      math.cos(omega * release)]
 
     # noise, one value a clock for each source
-    if noise:
-        for column, white, flicker in system.noise:
-            if white == 0 and flicker == 0:
-                continue
-            held = held_noise(rng, clocks, period, white, flicker)
-            drive += np.outer(held, integral @ column)
-            first_drive = first_drive + held[0] * first_integral @ column
+    held = []
+    for column, white, flicker in system.noise:
+        if not noise or (white == 0 and flicker == 0):
+            held.append(np.zeros(clocks))
+            continue
+        held.append(held_noise(rng, clocks, period, white, flicker))
+        drive += np.outer(held[-1], integral @ column)
+        first_drive = first_drive + held[-1][0] * first_integral @ column
 
     # DAC pulses: each starts pulse_start after its decision and ends pulse_width later
     pulse_start = np.full(clocks, loop.pulse_start)
     pulse_end = pulse_start + loop.pulse_width
-    if noise and (loop.delay_jitter > 0 or loop.width_jitter > 0):
+    jittered = noise and (loop.delay_jitter > 0 or loop.width_jitter > 0)
+    if jittered:
         pulse_start = pulse_start + loop.delay_jitter * rng.standard_normal(clocks)
         pulse_end = pulse_start + loop.pulse_width + loop.width_jitter * rng.standard_normal(clocks)
         # Keep every pulse inside its own clock. With the checked margin of six deviations this
@@ -361,4 +540,4 @@ def run(loop, level_fs, clocks, tone_hz=None, seed=0, release=0.0, noise=True, s
         history[edge - 1] = state
         if edge < clocks:
             state = transition @ state + drive[edge] + d * pulse[edge]
-    return (decisions, history) if states else decisions
+    return _Record(system, decisions, history, amplitude, omega, held, pulse_start, pulse_end, jittered)

@@ -143,3 +143,48 @@ def band_noise(frequency, density, low, high):
     return {"rms": float(rms),
             "white": float(np.sqrt(white_power * (high - low))),
             "flicker": float(np.sqrt(flicker_power * np.log(high / low)))}
+
+
+def integrals(time, value, starts, ends):
+    """Integral of a waveform, linear between its points, from each start to its end, all inside it."""
+    time, value = _waveform(time, value)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform's time does not increase")
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if starts.ndim != 1 or starts.shape != ends.shape:
+        raise ValueError("the integrals need as many ends as starts")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ends))):
+        raise ValueError("an integral's bound is not finite")
+    if np.any(ends < starts):
+        raise ValueError("an integral ends before it starts")
+    if len(starts) and (starts.min() < time[0] or ends.max() > time[-1]):
+        raise ValueError("an integral reaches outside the waveform")
+
+    # running integral at the points, then the exact part of the interval that holds each bound
+    running = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+
+    def up_to(bound):
+        index = np.clip(np.searchsorted(time, bound, side="right") - 1, 0, len(time) - 2)
+        step = bound - time[index]
+        slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+        return running[index] + step * (value[index] + slope * step / 2)
+
+    return up_to(ends) - up_to(starts)
+
+
+def charge_fraction(charges, ideal):
+    """Total charge over the total ideal charge, both signed; the ideal may not nearly cancel."""
+    charges = np.asarray(charges, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)
+    if charges.ndim != 1 or charges.shape != ideal.shape or not len(ideal):
+        raise ValueError("a charge fraction needs matching charge and ideal arrays")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(ideal))):
+        raise ValueError("a charge or its ideal value is not finite")
+    # The ratio of the sums is what the decimated mean sees. Pulses of both signs that nearly cancel, as at
+    # a zero input, leave it undefined.
+    if abs(ideal.sum()) < 0.05 * np.abs(ideal).sum():
+        raise ValueError("the ideal charges of the pulses nearly cancel, so the fraction is undefined")
+    return float(charges.sum() / ideal.sum())

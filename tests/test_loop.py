@@ -246,35 +246,130 @@ def test_full_run_time():
     assert 70 < result.sndr_db < 90
 
 
+# OTA bandwidth
+
+@pytest.fixture(scope="module")
+def poles(nominal):
+    """Ideal OTAs but for the bandwidths and summing-node capacitances measured at tt."""
+    corner = Loop.from_json(CASES / "loop_corner.json")
+    return nominal.replace(bandwidth1=corner.bandwidth1, bandwidth2=corner.bandwidth2,
+                           sum_cap1=corner.sum_cap1, sum_cap2=corner.sum_cap2)
+
+
+def dc_mean(model, clocks=8192):
+    """The sinc2 output at +0.4 FS averaged along the record, which takes out its steps of 2/128^2."""
+    bits = loop.run(model, 0.4, clocks)
+    return np.convolve(2.0 * bits - 1.0, measure.sinc2_weights(256), "valid").mean()
+
+
+def held_back(model):
+    """Share of the ideal pulse charge that the window misses, for a single-pole OTA1 in the loop.
+
+    A single-pole OTA ramps its output at the rate that the summing-node current i sets only with
+    e = i/(C1 wu) on its inputs; the resistors' own load makes that e = i/G with G = C1 wu + 1/Rin1 + 1/Rdac1,
+    and e settles with tau = (C1 + Cs1)/G. In a window i holds the input's and the pulse's currents, and
+    over a run the pulses' charge equals the input's. Summed over the windows, the pulses then lose
+    (1/(Rdac1 G)) (1 - W/T - tau (1 - exp(-W/tau))/W) of their charge. Between the pulses e carries the
+    input's share, and the integral of e over the run is the change of V1 over wu, so edge to edge nothing
+    is lost.
+    """
+    conductance = model.c1 * model.bandwidth1 + 1 / model.rin1 + 1 / model.rdac1
+    settling = (model.c1 + model.sum_cap1) / conductance
+    width = model.pulse_width
+    late = settling * (1 - math.exp(-width / settling)) / width
+    return (1 - width / model.period - late) / (model.rdac1 * conductance)
+
+
+def test_ota_bandwidth_leaves_the_dc_mean(nominal, poles):
+    assert dc_mean(poles) == pytest.approx(dc_mean(nominal), abs=2e-4)
+    # the same charge lost rather than delayed moves the mean by about 0.65 % FS
+    lost = nominal.replace(rdac1=nominal.rdac1 / (1 - held_back(poles)))
+    assert dc_mean(lost) - dc_mean(nominal) > 5e-3
+
+
+def test_ota_bandwidth_holds_back_the_window_charge(nominal, poles):
+    charges = loop.rdac1_charges(poles, 0.4, 4096, noise=False)
+    assert held_back(poles) == pytest.approx(0.0161, abs=0.0005)
+    assert 1 - charges.window_fraction() == pytest.approx(held_back(poles), rel=0.01)
+    assert charges.clock_fraction() == pytest.approx(1.0, abs=2e-4)
+    ideal = loop.rdac1_charges(nominal, 0.4, 4096, noise=False)
+    assert ideal.window_fraction() == pytest.approx(1.0, abs=1e-12)
+    assert ideal.clock_fraction() == pytest.approx(1.0, abs=1e-12)
+
+
+def test_jittered_pulses_carry_their_own_charge(nominal):
+    jittered = nominal.replace(width_jitter=0.02 * QUARTER, delay_jitter=0.02 * QUARTER)
+    charges = loop.rdac1_charges(jittered, 0.4, 512, seed=3)
+    assert np.array_equal(charges.decisions, loop.run(jittered, 0.4, 512, seed=3))
+    widths = charges.ideal / ((2 * charges.decisions[:-1] - 1) * nominal.dac_level / nominal.rdac1)
+    assert np.std(widths) == pytest.approx(0.02 * QUARTER, rel=0.15)
+    assert charges.window == pytest.approx(charges.ideal, rel=1e-9)
+    assert charges.clock == pytest.approx(charges.ideal, rel=1e-9)
+
+
+def test_nominal_otas_are_ideal(nominal):
+    assert nominal.bandwidth1 == nominal.bandwidth2 == math.inf
+    assert nominal.state_space().a.shape == (2, 2)
+
+
 # exact solution against a fine step
 
-def test_exact_against_a_fine_euler_step():
+def circuit_rates(model, state, vin, dac):
+    """The integrators as drawn: KCL at each summing node, (C + Cs) e' = i - C V', and each OTA V' = wu e - (wu/A) V.
+
+    dac is the DAC's voltage, -d dac_level in a pulse. The current through Rdac1 into the DAC comes back too.
+    """
+    e1, v1, e2, v2 = state
+    i1 = (vin - e1) / model.rin1 + (dac - e1) / model.rdac1
+    i2 = (v1 - e2) / model.rin2 + (dac - e2) / model.rdac2
+    rate1 = model.bandwidth1 * (e1 - v1 / model.gain1)
+    rate2 = model.bandwidth2 * (e2 - v2 / model.gain2)
+    rates = np.array([(i1 - model.c1 * rate1) / (model.c1 + model.sum_cap1), rate1,
+                      (i2 - model.c2 * rate2) / (model.c2 + model.sum_cap2), rate2])
+    return rates, (e1 - dac) / model.rdac1
+
+
+def test_exact_against_a_fine_step():
     model = Loop.from_json(CASES / "loop_corner.json").replace(gain1=20.0, gain2=10.0)
-    (a11, _), (a21, a22) = model.state_space().a
-    into1 = 1 / (model.rin1 * model.c1)
-    dac1 = -model.dac_level / (model.rdac1 * model.c1)
-    dac2 = -model.dac_level / (model.rdac2 * model.c2)
     level, tone, release, clocks = 0.6, 20e3, 0.4e-6, 10
     bits, edges = loop.run(model, level, clocks, tone_hz=tone, release=release, noise=False, states=True)
+    charges = loop.rdac1_charges(model, level, clocks, tone_hz=tone, release=release, noise=False)
 
-    # the same decisions driving explicit Euler steps of T/20000
-    step = PERIOD / 20000
-    v1 = v2 = 0.0
-    time_point = release
-    reference = []
+    # The same decisions drive midpoint steps of about T/10000, which land on the pulse's edges.
+    state = np.zeros(4)
+    reference, window, clock = [], [], []
     for edge in range(1, clocks + 1):
         d = 0.0 if edge == 1 else 2.0 * bits[edge - 2] - 1.0
-        while time_point < edge * PERIOD - step / 2:
-            phase = time_point + step / 2 - (edge - 1) * PERIOD
-            pulse = d if model.pulse_start <= phase < model.pulse_start + model.pulse_width else 0.0
-            vin = level * model.full_scale * math.sin(2 * math.pi * tone * (time_point + step / 2))
-            v1, v2 = (v1 + step * (a11 * v1 + into1 * vin + dac1 * pulse),
-                      v2 + step * (a21 * v1 + a22 * v2 + dac2 * pulse))
-            time_point += step
-        reference.append((v1, v2))
-    assert edges == pytest.approx(np.array(reference), abs=1e-4)
+        opened = (edge - 1) * PERIOD + model.pulse_start
+        closed = opened + model.pulse_width
+        begin = release if edge == 1 else (edge - 1) * PERIOD
+        in_window = in_clock = 0.0
+        for first, last, dac in [(begin, opened, 0.0), (opened, closed, -d * model.dac_level),
+                                 (closed, edge * PERIOD, 0.0)]:
+            if last <= first:
+                continue
+            count = math.ceil((last - first) / (PERIOD / 10000))
+            step = (last - first) / count
+            for index in range(count):
+                middle = first + (index + 0.5) * step
+                vin = level * model.full_scale * math.sin(2 * math.pi * tone * middle)
+                rates, _ = circuit_rates(model, state, vin, dac)
+                rates, current = circuit_rates(model, state + step / 2 * rates, vin, dac)
+                state = state + step * rates
+                in_clock += step * current
+                in_window += step * current if dac else 0.0
+        reference.append(state[[1, 3]])
+        if edge > 1:
+            window.append(in_window)
+            clock.append(in_clock)
+    assert edges == pytest.approx(np.array(reference), abs=1e-8)
     assert max(abs(edges[:, 1])) > 0.05
     assert list(bits) == [int(v2 > model.comparator_offset) for _, v2 in reference]
+    assert np.array_equal(charges.decisions, bits)
+    pulse_charge = model.dac_level * model.pulse_width / model.rdac1
+    assert charges.window == pytest.approx(np.array(window), abs=1e-8 * pulse_charge)
+    assert charges.clock == pytest.approx(np.array(clock), abs=1e-8 * pulse_charge)
+    assert charges.ideal == pytest.approx((2 * bits[:-1] - 1) * pulse_charge, rel=1e-12)
 
 
 # parameters
@@ -305,6 +400,9 @@ def test_nominal_elements(nominal):
     ("loop_comparator_late.json", "comparator_delay"),
     ("loop_nan_gain.json", "gain1"),
     ("loop_truncated.json", "not valid JSON"),
+    ("loop_missing_bandwidth.json", "bandwidth2"),
+    ("loop_garbled_sum_cap.json", "sum_cap1"),
+    ("loop_infinite_bandwidth.json", "bandwidth1"),
 ])
 def test_bad_parameters_fail(name, key):
     with pytest.raises(ValueError, match=key):
@@ -313,7 +411,7 @@ def test_bad_parameters_fail(name, key):
 
 @pytest.mark.parametrize("key, value", [
     ("gain2", True), ("gain2", math.inf), ("rin2", 0), ("noise2_white", -1e-9), ("width_jitter", 100e-9),
-    ("delay_jitter", 100e-9),
+    ("delay_jitter", 100e-9), ("bandwidth2", 0), ("bandwidth1", -2e7), ("sum_cap2", -1e-13), ("sum_cap1", "3p"),
 ])
 def test_impossible_values_fail(key, value):
     values = json.loads((CASES / "loop_corner.json").read_text())
@@ -338,3 +436,8 @@ def test_replace_is_checked(nominal):
 def test_bad_run_arguments_fail(nominal, arguments):
     with pytest.raises(ValueError):
         loop.run(nominal, **arguments)
+
+
+def test_charges_need_two_clocks(nominal):
+    with pytest.raises(ValueError, match="two clocks"):
+        loop.rdac1_charges(nominal, 0.4, 1)

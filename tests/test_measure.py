@@ -183,3 +183,55 @@ def test_change_out_of_order_or_range_fails(before, after):
 def test_change_of_a_garbled_waveform_fails():
     with pytest.raises(ValueError):
         measure.change([0.0, 1.0, 2.0], [0.0, 1.0], 0.5, 1.5)
+
+
+# integrals and charge
+
+def test_integrals_of_a_triangle():
+    # 0 to 2 up, 2 to 4 down, peak 1: area 2; bounds inside steps catch a rectangle or trapezoid rule
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 0.5, 1.0, 0.5, 0.0])
+    result = measure.integrals(time, value, [0.0, 0.5, 1.5, 3.0], [4.0, 1.5, 3.0, 3.5])
+    assert result == pytest.approx([2.0, 0.5, 1.1875, 0.1875], abs=1e-12)
+
+
+def test_integrals_follow_the_sign_and_order():
+    time = np.linspace(0, 1e-6, 101)
+    current = np.where(time < 0.5e-6, 2e-6, -1e-6)
+    early, late = measure.integrals(time, current, [0.0, 0.6e-6], [0.4e-6, 1e-6])
+    assert early == pytest.approx(0.8e-12, rel=1e-9)
+    assert late == pytest.approx(-0.4e-12, rel=1e-9)
+    assert measure.integrals(time, current, [0.6e-6, 0.0], [1e-6, 0.4e-6]) == pytest.approx([late, early])
+
+
+@pytest.mark.parametrize("time, value, starts, ends", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0, float("nan")], [0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], [0.0], [1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0], [0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [1.5], [0.5]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [0.5], [2.5]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [0.5, 1.0], [1.5]),
+])
+def test_bad_integrals_fail(time, value, starts, ends):
+    with pytest.raises(ValueError):
+        measure.integrals(time, value, starts, ends)
+
+
+def test_charge_fraction_is_the_ratio_of_sums():
+    # three pulses of +1 and one of -1, against a second run that carries 2 % less on each
+    ideal = np.array([1.0, 1.0, -1.0, 1.0]) * 2.3e-12
+    assert measure.charge_fraction(0.98 * ideal, ideal) == pytest.approx(0.98, abs=1e-12)
+    # what a negative pulse gains, a positive one can lose: the sums hold
+    moved = ideal + np.array([-0.1, 0.0, -0.1, 0.0]) * 2.3e-12
+    assert measure.charge_fraction(moved, ideal) == pytest.approx((2.0 - 0.2) / 2.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("charges, ideal", [
+    ([1.0, -1.0], [1.0, -1.0]),
+    ([1.0, 1.0], [1.0]),
+    ([1.0, float("nan")], [1.0, 1.0]),
+    ([], []),
+])
+def test_bad_charge_fraction_fails(charges, ideal):
+    with pytest.raises(ValueError):
+        measure.charge_fraction(charges, ideal)
