@@ -191,6 +191,18 @@ seconds where a transistor run takes hours. Each integrator is the per-side acti
     V2' = (V1 + n2)/(Rin2 C2) - d dac_level/(Rdac2 C2) - leak2 V2
     leak_i = (1/Rin_i + 1/Rdac_i)/(A_i C_i)
 
+These hold for an ideal OTA. An OTA of finite bandwidth is a single pole, and its summing node e_i
+becomes a state of its own. Its first stage charges the Miller cap with gm1 e_i, so its output moves
+at wu_i = gm1/Cc for each volt on the summing node, and the summing node holds its own capacitance
+Cs_i (the OTA's input and the network's parasitics) beside C_i:
+
+    V_i' = wu_i (e_i - V_i/A_i)
+    (C_i + Cs_i) e_i' = I_i - C_i V_i'
+    I_1 = (Vin - e_1)/Rin1 - (d dac_level + e_1)/Rdac1
+    I_2 = (V1 + n2 - e_2)/Rin2 - (d dac_level + e_2)/Rdac2
+
+With an infinite wu_i these reduce to the first form, which `Loop.nominal()` keeps.
+
 The comparator decides sign(V2 - offset) at each rising edge, and d is that decision (+1 or -1) from
 pulse_start to pulse_start + pulse_width after the edge and 0 otherwise. Between these events the
 states are solved exactly with matrix exponentials, the tone riding along as a sine and cosine state,
@@ -224,6 +236,8 @@ or unknown key, a value that is not a finite number and a value no circuit can h
 | pulse_start | s | pulse start after the sampling edge, start-path delay included | T/2 |
 | pulse_width | s | pulse width | T/4 |
 | gain1, gain2 | V/V | OTA DC gain, finite in a file | infinite |
+| bandwidth1, bandwidth2 | rad/s | OTA unity-gain angular frequency gm1/Cc, finite in a file | infinite |
+| sum_cap1, sum_cap2 | F | summing-node capacitance beside C1 or C2, per side | 0 |
 | comparator_offset | V | referred to V2 | 0 |
 | comparator_delay | s | at most half of pulse_start, checked only | 0 |
 | noise1_white, noise1_flicker | V/rtHz, V/rtHz at 1 Hz | integrator 1 noise at the modulator input | 0 |
@@ -234,6 +248,26 @@ A jitter larger than a sixth of the room it has (the width, the time from the de
 the time from the pulse to the next edge) is rejected, because a jittered edge must stay inside its
 clock. `FirstOrderLoop` is the first integrator alone in a first-order loop, for the jitter test.
 
+### OTA bandwidth and the charge through Rdac1
+
+To make OTA1's output ramp during a pulse, its summing node must sit at e_1 = I_1/G_1, where
+G_1 = C1 wu1 + 1/Rin1 + 1/Rdac1, and it settles there with tau_1 = (C1 + Cs1)/G_1. With the tt figures
+of `ota1.sp` (3.372 MHz, 3.213 pF) that is 13.5 mV for the 7.2 uA of a +1 pulse at +0.4 FS, and
+52 ns, so Rdac1 passes about 1.6 % less charge inside the window than with an ideal OTA. The charge is
+delayed, not lost. The integral of e_1 over a run is the change of V1 over wu1, which stays bounded,
+so between the pulses the input current keeps the summing node off vcm and Rdac1 carries the rest.
+Edge to edge the charge is unchanged, and so is the DC mean. Modelled as a charge lost from every
+pulse, the same shortfall would move the sinc2 mean by about 0.65 % FS.
+
+`rdac1_charges()` takes the arguments of `run()`, makes the same run and returns, for every pulse, the
+charge through Rdac1 from the summing node into the DAC inside the window and from the edge that
+decided the pulse to the next edge, beside the ideal charge d dac_level width / Rdac1. Each clock is
+solved once more in three pieces with the charge, the input and d as extra states, so the charges are
+exact as well. `window_fraction()` and `clock_fraction()` divide the sum of each by the sum of the
+ideal charges. We use the sums because they are what the sinc2 mean sees: the summing node's error
+follows d, so a mean of each pulse's own ratio would show a shortfall edge to edge too. The sums are
+undefined where the pulses nearly cancel, at inputs near zero, and are refused there.
+
 `model/spectrum.py` takes the decisions to an SNDR. The record is windowed with a four-term
 Blackman-Harris window, which keeps a coherent tone on its own bin and three on either side. Bins 0
 to 3 (DC) and the tone's seven bins are left out. The harmonics' seven-bin groups inside the band make
@@ -243,7 +277,9 @@ signal, noise and distortion in rms volts at the input and in dBFS, and the mean
 
 At the nominal values the ideal loop gives 84.0 dB with a tone of half full scale (-6 dBFS) over
 2^16 clocks, and a sinc2 mean of 0.3998 over 512 clocks at +0.4 FS. One 2^16-clock run with both
-noises and both jitters takes 0.7 CPU-seconds on one core. `make sweep` (outside CI, about 20 CPU-seconds) runs the nominal loop
+noises, both jitters and both OTA poles took 0.9 to 1.3 CPU-seconds on one core of a machine shared
+with other simulations, where the model without the poles took 1.4. A jittered pulse costs one matrix
+exponential and a short Taylor series about it rather than an exponential of its own. `make sweep` (outside CI, about 20 CPU-seconds) runs the nominal loop
 over input level, width and delay jitter, width error and OTA gain and writes `doc/sweep.rst`. The
 loop overloads above -1 dBFS (`doc/failures.rst`).
 
@@ -258,6 +294,8 @@ model at -6 dBFS over 2^16 clocks with seed 1:
 | Rin, Rdac, C of both integrators, dac_level | `.op` and a 1 kHz `.ac` of the integrators' own resistor and cap subcircuits; each Rdac with the DAC switch and the references' 100 Ohm source, window open |
 | noise1, noise2 | `.noise` of each integrator closed around its OTA with its real loads (`int1_noise.sp`, `int2_noise.sp`), the in-band spectrum fitted as white^2 + flicker^2/f |
 | gain1, gain2 | the DC gain of `ota1.sp` and `ota2.sp` |
+| bandwidth1, bandwidth2 | the same benches' open-loop gain at 10 kHz times 10 kHz, with the dominant pole taken out (`gbw_mhz`) |
+| sum_cap1, sum_cap2 | the same benches: the OTA's input capacitance from the voltage-injection run, plus the parasitics of a copy of the network with its own sources against its cap alone (`sum_cap_pf`) |
 | pulse_width, pulse_start, width_jitter | one session on the monostable behind the macro's two clock inverters: the trim sweep at 27 C and 1.2 V, then the trimmed pulse at the corner (width, start after the clock edge), `.noise` of the comparator and kT/C of its two inputs over the ramp's slope, as `jitter` does |
 | delay_jitter | each start-path stage (both clock inverters, the set gate, both sides of the trigger latch, both window buffers) with its input held at its trip point in `.noise`, its output noise over its output's slope at the pulse start |
 | comparator_offset, comparator_delay | the StrongARM alone (`strongarm.sp`): a +/-20 mV ramp over 80 clocks (0.5 mV a clock) for the switching point, then a 10 mV overdrive step |
@@ -269,6 +307,58 @@ runs the same model noiseless for its own DC input, decisions and release time, 
 start of that run's own windows, and prints the difference of the two sinc2 means as
 `model_error_pct`.
 
+`loop_dc` also integrates the transistor current through Rdac1, (v(dac1n) - v(sumn)) - (v(dac1p) -
+v(sump)) of integrator 1 over Rdac1 alone (an `.op` of the resistor at a pulse's voltages), over every
+window after the release and over each window's clock from sampling edge to sampling edge. It prints
+the sums against the ideal charge of the run's own windows as `rdac1_window_charge_pct` and
+`rdac1_clock_charge_pct`, beside the model's `model_rdac1_window_charge_pct` and
+`model_rdac1_clock_charge_pct`. It writes the model's parameters to `model_parameters.json` and the
+run's release, decision count, sinc2 mean and Rdac1 alone to `model_run.json` in its run folder, and
+`python3 -m model.effects FOLDER` reruns the model from them with one effect at a time moved from its
+nominal to its measured value.
+
+The figures below come from one run, `signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0`
+with the benches and model of commit 5596d79, on the schematic with the DAC and the monostable as
+extracted. The
+transistor loop's sinc2 mean was 0.40686 and the model's 0.40662 (`model_error_pct` 0.024 % FS), and
+the charges were:
+
+| Charge through Rdac1, against the ideal | Transistors | Model |
+|---|---|---|
+| inside the windows | 97.93 % | 98.39 % |
+| edge to edge | 99.995 % | 100.011 % |
+
+Of the transistors' 2.07 % shortfall in the windows, 1.91 % comes from the summing node and 0.16 %
+from the DAC's switching edges, and edge to edge the two leave 0.005 %. The summing node held 13.9 mV
+on average over a +1 window and 17.2 mV over a -1 window, about 17 % more than the single pole's 11.8
+and 14.9 mV, and it peaked at 18 mV (21 mV at most) some 18 ns after a pulse started, where the pole
+rises with its 52 ns. We looked at this once by hand with an AC run of the closed integrator at tt,
+which is not kept in the bench. Its summing node's conductance was 533 uS from 10 to 100 kHz, as
+C1 wu1 + 1/Rin1 + 1/Rdac1 gives, but its capacitance came out at about -4 pF from 100 kHz to 1 MHz, the
+mark of OTA1's second pole and nulling zero, which a single pole can't hold. The model is therefore
+right on the steady part of the held-back charge and too slow at the pulse's start, and neither
+reaches the mean.
+
+`python3 -m model.effects build/dev_loop/spec/loop_dc/tt` on that run, from the nominal model
+(0.40015 over the run's 264 decisions, 0.40000 averaged over 8192 clocks):
+
+| Effect | Measured, against nominal | Change over 264 decisions, % FS | Averaged over 8192 clocks, % FS |
+|---|---|---|---|
+| pulse width | 481.63 ns, against 488.28 | +0.537 | +0.552 |
+| pulse start (start-path delay) | 980.10 ns, against 976.56 | -0.024 | -0.000 |
+| DAC switch and reference source in Rdac1 | 75.226 kOhm, against 75.000 alone | +0.098 | +0.121 |
+| resistors, caps and references at the corner | Rin1 400.1 kOhm with its source, C1 24.40 pF, Rdac2 288.36 kOhm, C2 13.00 pF | -0.024 | -0.010 |
+| OTA bandwidth and summing-node capacitance | 3.372 and 5.636 MHz, 3.213 and 0.201 pF | -0.012 | -0.000 |
+| OTA DC gain | 82.7 and 70.7 dB | -0.024 | -0.006 |
+| all of them | | +0.647 | +0.658 |
+| transistor loop against the whole model | | +0.024 | |
+
+The column over the run's decisions moves in steps of 0.012 % FS, the sinc2's 2/128^2, so the
+averaged column shows the lasting part of each effect. The trimmed width, 1.36 % short at tt,
+accounts for most of the transistor loop's 0.69 % FS error against the input, and the DAC switch and
+the reference's 100 Ohm source for 0.12 % more. The OTA poles and the pulse delay change only the
+loop's dynamics and leave the mean. What the model leaves unexplained is one step of the sinc2.
+
 ## Commands
 
 The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys and the IHP SG13G2
@@ -278,7 +368,8 @@ that everything that failed is on the pending list, `signoff/pending`.
 
 The main job, the whole transistor loop at the typical corner, trimmed, with +0.4 FS DC at its input.
 It prints its progress (the trim sweep, then every 16 clocks of 272), and at the end the trim code,
-the peak integrator swings, the sinc2 mean over 256 clocks and the model's. It takes about 17 minutes
+the peak integrator swings, the sinc2 mean over 256 clocks and the model's, and the charge through
+Rdac1 in the windows and edge to edge beside the model's. It takes about 17 minutes
 on an idle machine and 23 in CI (the tt run of `loop_dc` in the CI run above):
 
     python3 -m pip install -r requirements.txt && make loop
@@ -333,7 +424,7 @@ way before they measure.
 | `flow/` | synthesis of the sequencer to kit cells and its SPICE netlist, its OpenROAD flow configuration and constraints, the monostable's extraction and finger merge |
 | `layout/` | KLayout scripts of the DAC, the trim array and the monostable |
 | `benches/` | ngspice decks and the command benches' scripts |
-| `model/` | the trim routine, the measurements the benches use, the loop model, its SNDR and its sweep |
+| `model/` | the trim routine, the measurements the benches use, the loop model, its SNDR, its sweep and its effect table |
 | `tests/` | pytest; `tests/cases/` our inputs, `tests/faults/` planted faults |
 | `signoff/` | the macro's sign-off configuration, the drawn blocks' configurations, the copied limits and the pending list |
 | `doc/` | design review table, design failure notes, the crossings and the layout pictures |
