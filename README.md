@@ -302,8 +302,16 @@ model at -6 dBFS over 2^16 clocks with seed 1:
 
 The end-path gates (comparator output to the window) are left out of width_jitter. At tt each
 start-path gate adds 0.1 to 0.6 ps and all seven 1.0 ps (0.8 to 1.4 ps over the corners), against 60
-to 70 ps from the comparator and the capacitors (CI run of commit 89b7f19). `loop_dc`
-runs the same model noiseless for its own DC input, decisions and release time, with the width and
+to 70 ps from the comparator and the capacitors (CI run of commit 89b7f19).
+
+With the OTA poles in the model, `signoff sim signoff/lecmono.toml model --corner C --samples 0` with
+the benches and model of commit 5596d79 gave an SNDR of 82.01, 81.47 and 81.14 dB at tt, slow and
+fast. OTA1's gain-bandwidth was 3.37, 2.34 and 4.57 MHz and its summing-node capacitance 3.21, 3.09
+and 3.38 pF there, OTA2's 5.64, 4.23 and 7.09 MHz and 0.20, 0.19 and 0.21 pF. The tt parameters with
+ideal bandwidths give 80.86 dB, within the spread of the noise draws (80.5 to 82.4 dB over seeds 1 to
+5 with the poles).
+
+`loop_dc` runs the same model noiseless for its own DC input, decisions and release time, with the width and
 start of that run's own windows, and prints the difference of the two sinc2 means as
 `model_error_pct`.
 
