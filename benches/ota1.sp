@@ -70,6 +70,9 @@ xsumcap cap_test sum_hold cint1
 op
 let current_ua = -i(vamp)*1e6
 print current_ua
+* the input pair runs in weak inversion, saturated from about four thermal voltages across it
+let pair_vds_v = v(xota.drainp) - v(xota.tail)
+print pair_vds_v
 
 ac dec 20 0.1 1g
 alter vtestp acmag = 0

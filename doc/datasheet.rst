@@ -157,11 +157,69 @@ Power-down
 
 With pd high the bias, both OTAs, the monostable's divider and timing resistor and the comparator are
 off, the sequencer's clock is gated, and the DAC holds its resistors at vcm. The supply current is then
-114 nA at tt, references and vcm included. The integrators' input resistors stay connected, so a
+@PD_TT@ nA at tt, references and vcm included. At fast (85 C) leakage raises it to @PD_FAST@ uA; the
+row holds the typical corner only. The integrators' input resistors stay connected, so a
 full-scale input still drives 0.86 uA a side into the macro through Rin1 and Rdac1 to vcm; no row
 limits it, and the source must allow for it. After pd falls, bias_ok rises once the bias start-up has
 let go (about 0.1 to 0.2 us), and the sequencer releases the integrators after two synchroniser flops
 and four counted clocks.
+
+Interface requirements
+----------------------
+
+The chip must give the macro a quiet supply, quiet references and a static trim code. The figures
+below come from @RUN@ unless a line says otherwise.
+
+**Supply.** The monostable's threshold filter is split 3:5 between vdd and vss, so a fast supply step
+moves the threshold by 5/8 of itself at once while the ramp, charged through the timing resistor,
+follows only slowly. A 10 mV step of the supply 100 ns before the crossing lengthens that pulse by
+@STEP_TT@ ns per mV at tt and by @STEP_HOT@ ns per mV at 85 C and 1.08 V (``jitter``,
+``supply_step_ns_per_mv``). Supply noise above a few hundred kHz, which differs between the start of a
+ramp and its crossing, therefore adds width jitter of that sensitivity times its rms. The width jitter
+is limited to 100 ps and the circuit's own is @JITTER_HOT@ ps at 85 C and 1.08 V, so the supply noise
+above about 300 kHz must stay under @SUPPLY_LIMIT@ mV rms, which leaves the sum in quadrature within
+100 ps. Slower supply changes are tracked, because the threshold divider and the ramp both scale with
+vdd.
+
+**References.** Noise on vrefp - vrefn changes the charge of each pulse. White noise of density e over
+a pulse of width T/4 gives each pulse a relative charge error of e / (Vref sqrt(2 T/4)), which the
+loop passes like width jitter, unshaped, so the in-band rms at the input is
+FS e / (Vref sqrt(2 (T/4) OSR)) = 119 e for FS = 0.8 V, Vref = 0.6 V and OSR = 128 (e in V/rtHz,
+differential, white up to well above 2 MHz). For 74 dB at -6 dBFS the noise may reach 56 uV rms, and
+the plan's noise budget takes 36 uV of it. The 43 uV that is left sets the reference-noise limit at
+0.36 uV/rtHz differential. A slow change of the reference scales the conversion gain, by 0.1 % for
+every 0.6 mV.
+
+**Reference load.** Each DAC pulse connects both DAC resistors to vrefp on one side and vrefn on the
+other, whatever the decision, so vrefp sources and vrefn sinks a rectangular pulse of T/4 in every
+clock, with short spikes at its edges that the bench's 10 pF decoupling and 100 Ohm source absorb.
+vcm carries almost no net current. From ``power`` with the loop running at full scale:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Current
+     - slow
+     - tt
+     - fast
+@LOADS@
+
+**Trim code.** The trim bits switch the bottom plates of the timing capacitor's units, so a bit that
+changes while the ramp runs changes that pulse's width. The code must be static while the loop runs, or
+changed in power-down.
+
+**Clock.** A glitch in the low phase of the clock (a short high pulse) resets the trigger latch and
+ends the running pulse early, and its rising edge makes the comparator decide once more. The loop
+then has one short pulse and one extra decision, and recovers like from any single wrong pulse. This
+is stated from the circuit and was not simulated here. Stopping the clock at either level leaves no
+window open.
+
+**Overload.** A second-order single-bit loop overloads above about -1 dBFS (``make sweep``). In a
+whole-macro run of the review of the built macro, after 11 clocks at 1.25 FS and a return to 0.2 FS,
+x2 stayed at the rails for about 8 clocks and x1 rang to +0.81 and -0.48 V (0.39 V at most in normal
+operation), still ringing 20 clocks later. The macro has no overload detection yet, so the decimator
+must discard the output after an overload until the loop settles, or the chip must pulse pd.
 
 Plots
 -----

@@ -5,8 +5,9 @@ The plan was reviewed three times, each time by reading and arithmetic. The tabl
 finding: the failing case, how serious it is, the fix (or why there is none), the run that covers it
 and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
 review of stage 1 and the plan for stages 2 and 3, 21 to 24 from the cases worked through the
-stage 1 circuits, 25 from the wake-up runs at the crossings, and 26 to 29 from the model, the logic
-bench, the second crossings run and the planted faults. Unless a row says otherwise, figures come from the clean-clone CI run of commit 89b7f19, naming the bench and
+stage 1 circuits, 25 from the wake-up runs at the crossings, 26 to 29 from the model, the logic
+bench, the second crossings run and the planted faults, and 30 to 41 from the review of the built
+macro and of the plan for the next two stages. Unless a row says otherwise, figures come from the clean-clone CI run of commit 89b7f19, naming the bench and
 the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
 other blocks are schematic with estimated wire loads.
 
@@ -242,3 +243,97 @@ other blocks are schematic with estimated wire loads.
        C1 and no operating point
      - ``[[fault]]`` of ``signoff/lecmono.toml``
      - 54.7 to 73.1 dB at the three corners with the fault (``signoff sim`` on a patched copy)
+   * - 30
+     - The monostable comparator's tail starves between pulses and wakes with each one, and its gate
+       hung on nbias: nbias moved by 26.5 mV peak to peak at tt and 33.9 mV at fast, pbias by 10 to
+       13 mV, and x1's common mode by 72 and 110 mV in every clock
+     - serious
+     - The comparator has a gate line of its own (ncomp) from its own diode with 3 pF, and nbias and
+       pbias carry 1 pF each where they leave the bias block. The line settles to 1 % within 5.0 us
+       of pd falling at slow, well before the release at about 11.7 us
+     - ``loop_dc`` (``nbias_ripple``, ``pbias_ripple`` and their mismatch rows, at most 2 mV;
+       ``x1_cm_ripple_mv`` printed), ``bias_start`` (``comparator_settle_us``), ``wakeup``
+     - @RIPPLE@
+   * - 31
+     - The macro drew 164 uW at fast, and the datasheet gave the tt figure as min, typical and max,
+       with no load for the references
+     - moderate
+     - The comparator's line runs at 2/3 of a unit (48 uA in its tail) and OTA1's second stage at 10
+       units a side. ``power`` trims the monostable first and then runs the macro at every corner, and
+       prints the current from vrefp, into vrefn and from vcm, on average and during the window
+     - ``power`` (``active_power_corners``, at most 150 uW), the datasheet's interface section
+     - @POWER@
+   * - 32
+     - A fast supply step moves the threshold by 5/8 of itself while the ramp does not, so supply
+       noise above a few hundred kHz adds width jitter, and no limit was stated
+     - moderate
+     - ``jitter`` steps both supplies by 10 mV 100 ns before the last crossing and prints the width's
+       sensitivity. The datasheet gives the supply-noise limit that leaves the width jitter within
+       100 ps beside the circuit's own, and the reference-noise limit from what the noise budget leaves
+     - ``jitter`` (``supply_step_ns_per_mv``), datasheet
+     - @SUPPLY@
+   * - 33
+     - OTA1's bandwidth holds back 1.5 to 1.8 % of each pulse's charge on the summing nodes, which the
+       model left out
+     - moderate
+     - The model carries each OTA as a pole (gm1/Cc and the summing node's capacitance, from the OTA
+       benches). A test shows the DC mean unchanged within 0.02 % FS while the charge inside the window
+       falls by the single pole's fraction. ``loop_dc`` integrates the current through Rdac1 over each
+       window and edge to edge and prints both beside the model's
+     - ``loop_dc``, ``tests/test_loop.py``, the README's effect table
+     - @CHARGE@
+   * - 34
+     - After 11 clocks at 1.25 FS and a return to 0.2 FS, x2 stays at the rails for about 8 clocks and
+       x1 rings to +0.81 and -0.48 V, still ringing 20 clocks later
+     - moderate
+     - Recorded only. The datasheet states it until overload detection and reset are added
+     - datasheet, power-down and overload section
+     - not rerun
+   * - 35
+     - CI took 179 CPU-minutes against 150, and drawing the integrators will add to every whole-macro run
+     - serious
+     - @CIFIX@
+     - ``.ci/run``'s time on an idle machine, the README's allocation
+     - @CI@
+   * - 36
+     - A trim bit changed while the ramp runs moves that pulse, and a clock glitch in the low phase
+       cuts a pulse and adds a decision
+     - minor
+     - The datasheet requires a static trim code, or one changed in power-down, and says what a glitch
+       does
+     - datasheet
+     - stated, not simulated
+   * - 37
+     - A comparator tail held on between pulses would add about 56 uA on average
+     - serious
+     - The tail still switches off between pulses on its own line
+     - ``power``
+     - see 31
+   * - 38
+     - A new bias slope moves the comparator's delay against the 27 C trim, and the closest crossing
+       was at 2.88 % of 3 %
+     - moderate
+     - ``make crossings`` ran again on the final circuits
+     - ``doc/crossings.rst``
+     - @CROSS@
+   * - 39
+     - The six ``loop_dc`` runs take about 137 of 150 CPU-minutes, and the drawn integrators may add
+       39 % a clock
+     - serious
+     - The README's allocation is measured on an idle run and names the room for the integrators
+     - README
+     - see 35
+   * - 40
+     - Bandwidth read as lost charge would move the sinc2 mean by 0.6 to 0.7 % FS
+     - moderate
+     - The model carries a pole, not a charge factor, and ``loop_dc`` integrates the Rdac1 current
+       edge to edge as well as over the window
+     - ``tests/test_loop.py``, ``loop_dc``
+     - see 33
+   * - 41
+     - A supply-noise limit of 0.45 mV rms would give the whole 100 ps to the supply
+     - moderate
+     - The limit is the rss share beside the circuit's own jitter, and the reference limit is derived
+       the same way
+     - datasheet
+     - see 32
