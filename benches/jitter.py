@@ -49,8 +49,14 @@ def capacitance_from_current(imaginary_current, frequency):
     return abs(imaginary_current) / (2 * math.pi * frequency)
 
 
-def common_lines(header, netlist, pdk_root, trim_lines):
+def common_lines(header, netlist, pdk_root, trim_lines, shifted_gate=False):
     cells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    # The comparator's gate line goes through a source only where .noise shifts it: the stage
+    # decks' operating points fail with a source in series there.
+    gate = "ncomp_gate" if shifted_gate else "ncomp"
+    instance = f"xdut vddm vss clk pd pdb t0 t1 t2 t3 {gate} pbias window monostable"
+    if shifted_gate:
+        instance += "\nvgate ncomp_gate ncomp dc 0"
     return """.include {header}
 .include {netlist}
 .include {cells}
@@ -66,13 +72,11 @@ vgnd vss 0 0
 
 * device and its loads
 xbias vdd vss pd pdb nbias pbias ncomp bias_ok bias
-* the comparator's gate line, shifted in .noise to its value at the transient's crossing
-vgate ncomp_gate ncomp dc 0
-xdut vddm vss clk pd pdb t0 t1 t2 t3 ncomp_gate pbias window monostable
+{instance}
 cwin window vss 20f
 xload1 load1 window vdd vss sg13g2_inv_1
 xload2 load2 window vdd vss sg13g2_inv_1
-""".format(header=header, netlist=netlist, cells=cells, trim="\n".join(trim_lines))
+""".format(header=header, netlist=netlist, cells=cells, trim="\n".join(trim_lines), instance=instance)
 
 
 def fixed_code(code):
@@ -110,7 +114,7 @@ vramp xdut.ramp 0 dc {threshold} ac 1
 vthr xdut.vth 0 dc {threshold} ac 0
 
 .end
-""".format(common=common_lines(header, netlist, pdk_root, fixed_code(code)), threshold=threshold)
+""".format(common=common_lines(header, netlist, pdk_root, fixed_code(code), shifted_gate=True), threshold=threshold)
 
 
 def comparator_noise_and_caps(deck, header, netlist, pdk_root, code, threshold, delay, gate):
