@@ -49,10 +49,14 @@ def capacitance_from_current(imaginary_current, frequency):
     return abs(imaginary_current) / (2 * math.pi * frequency)
 
 
-def common_lines(header, netlist, pdk_root, trim_lines, shifted_gate=False):
+def common_lines(header, netlist, pdk_root, trim_lines, shifted_gate=False, stepped_supply=False):
     cells = Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    # The comparator's gate line goes through a source only where .noise shifts it: the stage
-    # decks' operating points fail with a source in series there.
+    # Only the decks that need them get the supply step and the source on the comparator's gate
+    # line: with them the stage decks' operating points failed at tt and slow.
+    if stepped_supply:
+        supply = "pwl(0 {vdd} {tstep} {vdd} {tstep + 1n} {vdd + vstep})"
+    else:
+        supply = "{vdd}"
     gate = "ncomp_gate" if shifted_gate else "ncomp"
     instance = f"xdut vddm vss clk pd pdb t0 t1 t2 t3 {gate} pbias window monostable"
     if shifted_gate:
@@ -61,10 +65,10 @@ def common_lines(header, netlist, pdk_root, trim_lines, shifted_gate=False):
 .include {netlist}
 .include {cells}
 
-* supplies, the monostable on its own source; both step by vstep at tstep
+* supplies, the monostable on its own source; both step by vstep at tstep where they can
 .param vstep=0 tstep=1
-vsup vdd 0 pwl(0 {{vdd}} {{tstep}} {{vdd}} {{tstep + 1n}} {{vdd + vstep}})
-vmono vddm 0 pwl(0 {{vdd}} {{tstep}} {{vdd}} {{tstep + 1n}} {{vdd + vstep}})
+vsup vdd 0 {supply}
+vmono vddm 0 {supply}
 vgnd vss 0 0
 
 * trim code through 1 kOhm
@@ -76,7 +80,8 @@ xbias vdd vss pd pdb nbias pbias ncomp bias_ok bias
 cwin window vss 20f
 xload1 load1 window vdd vss sg13g2_inv_1
 xload2 load2 window vdd vss sg13g2_inv_1
-""".format(header=header, netlist=netlist, cells=cells, trim="\n".join(trim_lines), instance=instance)
+""".format(header=header, netlist=netlist, cells=cells, trim="\n".join(trim_lines), instance=instance,
+           supply=supply)
 
 
 def fixed_code(code):
@@ -97,7 +102,8 @@ rpdb pdbs pdb 1k
 cpd pd vss 20f
 {clock}
 .end
-""".format(common=common_lines(header, netlist, pdk_root, trim_sources(["t0", "t1", "t2", "t3"])),
+""".format(common=common_lines(header, netlist, pdk_root, trim_sources(["t0", "t1", "t2", "t3"]),
+                               stepped_supply=True),
            clock="\n".join(clock_source("clk")))
 
 
