@@ -118,6 +118,27 @@ all stopped at the window's close, 0.747 T into their clock, with Newton failing
 truncation error naming a node. With the node shunt, none of the six loops of the CI run of 89b7f19
 stalled.
 
+## Bias and power
+
+The bias block is a weak-inversion beta multiplier whose 1 uA unit is PTAT over rppd: 0.71, 1.02
+and 1.45 uA at slow, tt and fast (`bias_start`). Every OTA current is a copy of nbias or pbias, and
+both lines carry 1 pF where they leave the block. The monostable's comparator starves between pulses
+and wakes with every ramp, and its tail's swing once kicked nbias by 26.5 mV peak to peak in every
+clock (`doc/failures.rst`). Its gate line, ncomp, therefore comes from a diode of its own with 3 pF:
+two PMOS units into an NMOS diode of three, so the comparator's 72-unit tail carries 48 uA while it
+is awake. The kick now stays on ncomp, which moves by about 20 mV in each clock, while nbias and pbias
+ripple by a few tenths and a few hundredths of a millivolt (`loop_dc`, rows `nbias_ripple` and
+`pbias_ripple`, at most 2 mV). ncomp settles to 1 % within 5.0 us of pd falling at slow, long before
+the integrators are released (`bias_start`, `comparator_settle_us`). The monostable's layout was not
+redrawn, because its bias pin simply takes ncomp in place of nbias.
+
+The bias current is PTAT, so the fast corner (1.32 V, 85 C) draws the most. Before this change the
+macro drew 159.5 uW there at code 8. A run of the power deck with a supply source for each block
+(once, not kept as a bench) put 54.8 uA in integrator 1, 23.3 uA in integrator 2, 36.1 uA in the
+monostable and 5.2 uA in the bias. The comparator at 2/3 of a unit and OTA1's second stage at 10
+rather than 12 units a side took about 13 uA off. `power` now trims the monostable first, as the
+production test does, and the row `active_power_corners` holds 150 uW at every corner.
+
 ## Drawn blocks
 
 The DAC, the trim array and the monostable are drawn by KLayout scripts on the kit's PCells
