@@ -75,14 +75,22 @@ schematic: sequencer layout
 	signoff sim signoff/lecmono.toml pulse jitter --corner tt,slow,fast --schematic --samples 0 \
 		--out $(BUILD)/schematic > $(BUILD)/schematic.log 2>&1; status=$$?; tail -n 20 $(BUILD)/schematic.log; exit $$status
 
-plots:
-	python3 -m model.plots build/signoff/lecmono/spec --schematic $(BUILD)/schematic/spec
+plots: $(BUILD)/signoff/lecmono/spec/values.csv $(BUILD)/schematic/spec/values.csv
+	python3 -m model.plots $(BUILD)/signoff/lecmono/spec --schematic $(BUILD)/schematic/spec
+
+# a whole sign-off run of each configuration, as CI makes it, when none is there (about 30 minutes
+# on 8 cores for lecmono)
+$(BUILD)/signoff/%/spec/values.csv: | sequencer layout
+	signoff run signoff/$*.toml
+
+$(BUILD)/schematic/spec/values.csv: | sequencer layout
+	$(MAKE) schematic
 
 # The datasheet's results table from a sign-off run and make schematic, outside CI; RUN names the run
 # (RUN="the clean-clone CI run of commit 1234567"). The configurations are named one by one because
 # signoff sim leaves spec folders of its own beside theirs (lecmono.sim.loop_dc from make loop).
 CONFIGURATIONS := lecmono dac trim_array monostable
-datasheet:
+datasheet: $(CONFIGURATIONS:%=$(BUILD)/signoff/%/spec/values.csv) $(BUILD)/schematic/spec/values.csv
 	python3 -m model.datasheet $(CONFIGURATIONS:%=$(BUILD)/signoff/%/spec) --schematic $(BUILD)/schematic/spec \
 		--run "$(RUN)" --out doc/results.rst
 
