@@ -54,6 +54,31 @@ def clock_source(node, delay=PERIOD):
             f"rclock {node}_source {node} 1k", f"cclock {node} 0 20f"]
 
 
+# The macro's instances that the monostable deck holds, in its order. ngspice draws a mismatch sample
+# device by device in the order of the expanded netlist, so a macro whose instances start with these
+# draws them exactly as the monostable deck does.
+MONOSTABLE_PATH = ["xpdinv", "xbias", "xclk1", "xclk2", "xmono", "xwin1", "xwin2"]
+
+
+def monostable_deck(title, header, netlist):
+    """The monostable alone, with its bias and the macro's clock buffers and window loads."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             "vsupply vdd 0 {vdd}",
+             "vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)", "rpd pd_source pd 1k", "cpd pd 0 20f",
+             "xpdinv pdb pd vdd 0 sg13g2_inv_1",
+             "xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias",
+             *clock_source("clk"),
+             # the macro's gated clock reaches the monostable through two kit inverters
+             "xclk1 clk_b clk vdd 0 sg13g2_inv_2", "xclk2 gclk clk_b vdd 0 sg13g2_inv_4",
+             *trim_sources(["trim0", "trim1", "trim2", "trim3"]),
+             "xmono vdd 0 gclk pd pdb trim0 trim1 trim2 trim3 ncomp pbias window monostable",
+             # next stages, as in the macro: the buffered test output and the DAC's window buffer
+             "xwin1 window_tb window vdd 0 sg13g2_inv_1", "xwin2 winout window_tb vdd 0 sg13g2_inv_4",
+             "xload1 window_b window vdd 0 sg13g2_inv_1",
+             "cwire window 0 20f", "cwinout winout 0 1p", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def trim_code(session, window, folder, max_step=MAX_STEP, retry=True):
     """Run the code sweep at 27 C and 1.2 V in this session, and return (code, worst error, widths)."""
     session.run(f"alterparam vdd={TRIM_VDD}", "alterparam mode=1", "reset", f"option temp={TRIM_TEMP}",

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
+from common import (MONOSTABLE_PATH, PERIOD, ROOT, clock_source, measure, monostable_deck, set_code, signoff_files,
+                    trim_code, trim_sources)
 from model_bench import elements, ota_gain
 from session import Session, SpiceError, environment_corner, read_columns, shorter_step
 
@@ -15,9 +16,13 @@ FULL_SCALE = 0.8
 INPUT_FS = 0.4
 SOURCE_OHMS = 100
 # Longest time steps. The loop tolerates a width error of a few tenths of a percent, which the width
-# rows bound on their own, so its runs take longer steps than the pulse bench.
-SWEEP_STEP = "5n"
+# rows bound on their own, so it takes a longer step than the pulse bench. The trim sweep of the
+# monostable alone read codes 14 and 15 0.6 % short at 5 ns against the macro's sweep at tt, and
+# agreed within 0.01 % at 2 ns.
 LOOP_STEP = "20n"
+MONOSTABLE_STEP = "2n"
+# the strict run's sweep of the whole macro
+SWEEP_STEP = "5n"
 PROGRESS_CLOCKS = 16
 # Trapezoidal integration takes about a quarter fewer steps than gear at the logic edges of every
 # clock. Against gear at tt it moved the sinc2 mean by 0.012 % FS and the loop's pulse width by
@@ -25,7 +30,7 @@ PROGRESS_CLOCKS = 16
 METHOD = "trap"
 # ngspice cuts the truncation error tolerance trtol from 7 to 1 in any circuit with XSPICE devices,
 # here the co-simulated sequencer and its bridges, so the loop took its steps at a seventh of the
-# tolerance of every other bench. At 2 the loop at tt takes 13 % less time and the trim sweep 11 %;
+# tolerance of every other bench. At 2 the loop at tt takes 13 % less time;
 # above that the trigger latch of the monostable can settle to its reset state before the comparator
 # resets it.
 LOOP_TRTOL = 2
@@ -56,10 +61,27 @@ def sequencer_cosim(folder):
     ])
 
 
+def monostable_first(text):
+    """The macro's netlist with the monostable deck's instances moved to the top of lecmono, in its order."""
+    lines = text.split("\n")
+    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt lecmono "))
+    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
+    body = lines[start + 1:end]
+    named = {line.split()[0].lower(): line for line in body if line.strip() and line.split()[0].lower().startswith("x")}
+    missing = [name for name in MONOSTABLE_PATH if name not in named]
+    if missing:
+        raise SpiceError(f"lecmono has no instance {', '.join(missing)}, which the trim sweep's deck holds")
+    moved = [named[name] for name in MONOSTABLE_PATH]
+    rest = [line for line in body if line not in moved]
+    note = ["* the trim sweep's instances first, so that both decks draw them alike"]
+    return "\n".join(lines[:start + 1] + note + moved + rest + lines[end:])
+
+
 def deck(folder, header, netlist, clocks, method):
     vin = INPUT_FS * FULL_SCALE
+    (folder / "lecmono.spice").write_text(monostable_first((ROOT / "spice" / "lecmono.spice").read_text()))
     lines = ["* loop_dc", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'integrator.spice'}", f".include {ROOT / 'spice' / 'lecmono.spice'}",
+             f".include {ROOT / 'spice' / 'integrator.spice'}", f".include {folder / 'lecmono.spice'}",
              sequencer_cosim(folder),
              ".param vin=0",
              "vsupply vdd 0 {vdd}",
@@ -83,12 +105,21 @@ def deck(folder, header, netlist, clocks, method):
     return "\n".join(lines) + "\n", vin
 
 
-def sweep(folder, max_step, name, trtol=None):
-    """The trim code from the sweep at 27 C and 1.2 V, in a new ngspice process."""
+def monostable_sweep(folder, header, netlist):
+    """The trim code from a sweep of the monostable alone at 27 C and 1.2 V, in a session of its own."""
+    (folder / "trim.cir").write_text(monostable_deck("loop_dc trim sweep", header, netlist))
+    session = Session(folder / "trim.cir", folder / "trim.log")
+    try:
+        code, _, _ = trim_code(session, "v(winout)", folder, MONOSTABLE_STEP)
+    finally:
+        session.close()
+    return code
+
+
+def sweep(folder, max_step, name):
+    """The trim code from the sweep of the whole macro at 27 C and 1.2 V, in a new ngspice process."""
     session = Session(folder / "loop.cir", folder / f"{name}.log")
     try:
-        if trtol:
-            session.run(f"set xtrtol={trtol}")
         code, _, _ = trim_code(session, "v(winout)", folder, max_step, retry=False)
     finally:
         session.close()
@@ -146,16 +177,22 @@ def main():
     trtol = None if args.strict else LOOP_TRTOL
     text, vin = deck(folder, header, netlist, args.clocks, first)
     (folder / "loop.cir").write_text(text)
-    # Icarus can't be restarted by a reset after a run, so the trim sweep and the loop are two ngspice
-    # processes on the same deck and seed, which draw the same mismatch sample.
-    print("loop_dc: trim sweep at 27 C and 1.2 V", file=sys.stderr, flush=True)
-    try:
-        code = sweep(folder, SWEEP_STEP, "trim", trtol)
-    except SpiceError as error:
-        if "too small" not in str(error):
-            raise
-        print("loop_dc: the trim sweep stalled, so it runs again with a shorter longest step", file=sys.stderr, flush=True)
-        code = sweep(folder, shorter_step(SWEEP_STEP), "trim_retry")
+    # The monostable alone gives the macro's widths in half the time, and draws the same mismatch sample
+    # because the macro's deck lists its instances first (monostable_first). The strict run sweeps the
+    # macro itself, in a process of its own because Icarus can't be restarted by a reset after a run.
+    if not args.strict:
+        print("loop_dc: trim sweep of the monostable at 27 C and 1.2 V", file=sys.stderr, flush=True)
+        code = monostable_sweep(folder, header, netlist)
+    else:
+        print("loop_dc: trim sweep of the macro at 27 C and 1.2 V", file=sys.stderr, flush=True)
+        try:
+            code = sweep(folder, SWEEP_STEP, "trim")
+        except SpiceError as error:
+            if "too small" not in str(error):
+                raise
+            print("loop_dc: the trim sweep stalled, so it runs again with a shorter longest step", file=sys.stderr,
+                  flush=True)
+            code = sweep(folder, shorter_step(SWEEP_STEP), "trim_retry")
     # A stalled loop runs again from the start in a new process, first with gear integration at
     # ngspice's own tolerance and then also with a shorter longest step, because a co-simulated
     # session can't run twice.

@@ -2,31 +2,13 @@
 
 import sys
 
-from common import MAX_STEP, PERIOD, QUARTER, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
+from common import MAX_STEP, PERIOD, QUARTER, measure, monostable_deck, set_code, signoff_files, trim_code
 from session import Session, SpiceError, environment_corner, read_columns
 
 MEASURED = 4
 UNTRIMMED = 8
 # the threshold filter settles within five periods of pd falling
 SETTLE = 6
-
-
-def deck(header, netlist):
-    lines = ["* pulse", f".include {header}", f".include {netlist}",
-             "vsupply vdd 0 {vdd}",
-             "vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)", "rpd pd_source pd 1k", "cpd pd 0 20f",
-             "xpdinv pdb pd vdd 0 sg13g2_inv_1",
-             "xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias",
-             *clock_source("clk"),
-             # the macro's gated clock reaches the monostable through two kit inverters
-             "xclk1 clk_b clk vdd 0 sg13g2_inv_2", "xclk2 gclk clk_b vdd 0 sg13g2_inv_4",
-             *trim_sources(["trim0", "trim1", "trim2", "trim3"]),
-             "xmono vdd 0 gclk pd pdb trim0 trim1 trim2 trim3 ncomp pbias window monostable",
-             # next stages, as in the macro: the DAC's window buffer and the buffered test output
-             "xload1 window_b window vdd 0 sg13g2_inv_1",
-             "xwin1 window_tb window vdd 0 sg13g2_inv_1", "xwin2 winout window_tb vdd 0 sg13g2_inv_4",
-             "cwire window 0 20f", "cwinout winout 0 1p", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def widths_now(session, folder, name, vdd):
@@ -50,7 +32,7 @@ def widths_now(session, folder, name, vdd):
 def main():
     folder, header, netlist = signoff_files()
     vdd, temp = environment_corner()
-    (folder / "pulse.cir").write_text(deck(header, netlist))
+    (folder / "pulse.cir").write_text(monostable_deck("pulse", header, netlist))
     session = Session(folder / "pulse.cir", folder / "pulse.log")
     try:
         # the production trim reads the buffered test output
