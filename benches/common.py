@@ -13,9 +13,10 @@ PERIOD = 1.0 / 512e3
 QUARTER = PERIOD / 4
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
-# code c is set at the rising edge (TRIM_START + c) T, and its pulse starts half a period later
+# Code c is set at the rising edge (TRIM_START + c) T, and its pulse starts half a period later. The
+# sweep ends at the rising edge after the last code's pulse, which closes by 21.87 T at the slow corner.
 TRIM_START = 6
-TRIM_STOP = (TRIM_START + trim.CODES + 1) * PERIOD
+TRIM_STOP = (TRIM_START + trim.CODES) * PERIOD
 # Longest time step of the width transients. Against 2 ns it moved no width of the code sweep or
 # of the trimmed pulse by more than 0.03 %, and takes a third less time.
 MAX_STEP = "5n"
