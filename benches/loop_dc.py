@@ -30,9 +30,8 @@ PROGRESS_CLOCKS = 16
 METHOD = "trap"
 # ngspice cuts the truncation error tolerance trtol from 7 to 1 in any circuit with XSPICE devices,
 # here the co-simulated sequencer and its bridges, so the loop took its steps at a seventh of the
-# tolerance of every other bench. At 2 the loop at tt takes 13 % less time;
-# above that the trigger latch of the monostable can settle to its reset state before the comparator
-# resets it.
+# tolerance of every other bench. At 2 the loop at tt takes 13 % less time. Above that the trigger
+# latch of the monostable can settle to its reset state before the comparator resets it.
 LOOP_TRTOL = 2
 # middle of the clock source's 2 ns rising edge, the sampling instant
 EDGE = 1e-9

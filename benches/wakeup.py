@@ -7,8 +7,10 @@ from common import PERIOD, ROOT, signoff_files
 from session import Session, SpiceError
 
 # Longest time steps, tried in turn. The whole macro can stall with "timestep too small" at an edge
-# that it passes on a slightly different time grid, and a second grid can stall at another edge.
-STEPS = ["5n", "3.75n", "2.8n"]
+# that it passes on a slightly different time grid, and a second grid can stall at another edge. At
+# 10 ns every figure matched 5 ns at tt, slow and fast (wake-up time within 0.001 us) in 6 to 9 % less
+# time, where 20 ns had stalled on the extracted macro.
+STEPS = ["10n", "5n", "3.75n", "2.8n"]
 SAVED = ["v(pd)", "v(dout)", "v(vdd)", "v(xdut.bias_ok)", "v(xdut.rst)", "v(xdut.window)",
          "v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.xint1.sump)",
          "v(xdut.xint1.sumn)", "v(xdut.xint2.sump)", "v(xdut.xint2.sumn)", "v(vcm)"]
