@@ -1,6 +1,7 @@
 """loop_dc: trim at 27 C and 1.2 V, then the whole transistor loop at +0.4 FS DC; sinc2 mean over 256 clocks."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -78,9 +79,16 @@ def monostable_first(text):
 
 def deck(folder, header, netlist, clocks, method):
     vin = INPUT_FS * FULL_SCALE
-    (folder / "lecmono.spice").write_text(monostable_first((ROOT / "spice" / "lecmono.spice").read_text()))
+    # Under mismatch the monostable deck's instances go first, so that the trim sweep draws them as the
+    # loop does. Otherwise the macro keeps its own order, because the order also sets ngspice's matrix
+    # and so where Newton can fail: at tt the reordered loop stalled at a window close that the
+    # original passes.
+    macro = ROOT / "spice" / "lecmono.spice"
+    if os.environ.get("SIGNOFF_SEED"):
+        (folder / "lecmono.spice").write_text(monostable_first(macro.read_text()))
+        macro = folder / "lecmono.spice"
     lines = ["* loop_dc", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice' / 'integrator.spice'}", f".include {folder / 'lecmono.spice'}",
+             f".include {ROOT / 'spice' / 'integrator.spice'}", f".include {macro}",
              sequencer_cosim(folder),
              ".param vin=0",
              "vsupply vdd 0 {vdd}",
@@ -176,9 +184,9 @@ def main():
     trtol = None if args.strict else LOOP_TRTOL
     text, vin = deck(folder, header, netlist, args.clocks, first)
     (folder / "loop.cir").write_text(text)
-    # The monostable alone gives the macro's widths in half the time, and draws the same mismatch sample
-    # because the macro's deck lists its instances first (monostable_first). The strict run sweeps the
-    # macro itself, in a process of its own because Icarus can't be restarted by a reset after a run.
+    # The monostable alone gives the macro's widths in half the time, and the same mismatch sample
+    # (monostable_first). The strict run sweeps the macro itself, in a process of its own because Icarus
+    # can't be restarted by a reset after a run.
     if not args.strict:
         print("loop_dc: trim sweep of the monostable at 27 C and 1.2 V", file=sys.stderr, flush=True)
         code = monostable_sweep(folder, header, netlist)
