@@ -103,8 +103,9 @@ other blocks are schematic with estimated wire loads.
    * - 12
      - The CI budget cannot hold the planned additions at the stage 1 cost per run
      - serious
-     - The width benches take a 5 ns longest step, ``power`` 20 ns, ``loop_dc`` trapezoidal
-       integration, each checked once against the stricter setting; the analog configurations run
+     - The width benches take a 5 ns longest step, ``power`` 20 ns, ``wakeup`` 10 ns first,
+       ``loop_dc`` trapezoidal integration and a trim sweep of the monostable alone, each checked
+       once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
      - Not met: 199 CPU-minutes (wall time 29.8 minutes, met) on 8 cores on an idle machine in the run

@@ -404,3 +404,44 @@ node ("cause unrecorded"), so Newton had failed rather than the truncation error
 restart from the first clock, 12 and 22 minutes in that run. With ``rshunt=1e12`` in the loop's deck
 the same samples ran through, and at tt the sinc2 mean stayed at 0.40540 and the loop width moved by
 0.001 ns. Four loops are a small trial, so a later stall still restarts under gear as before.
+
+Smaller trim deck drew another mismatch sample
+----------------------------------------------
+
+To shorten ``loop_dc`` we swept the trim code of mismatch sample 1 on the monostable deck of
+``pulse`` instead of the whole macro. ngspice draws a mismatch sample device by device in the order
+of the expanded netlist, and in ``lecmono`` the monostable comes after the bias, the integrators and
+the comparator, so the smaller deck gave its devices other values. Its widths came out 0.23 % shorter
+than the macro's, and it picked code 8 against the macro's 7. For a mismatch sample ``loop_dc`` now
+writes its own copy of ``lecmono`` with the monostable deck's instances first, in the same order
+(``MONOSTABLE_PATH`` in ``benches/common.py``). Both decks then draw the same sample: for sample 1 the
+16 widths agreed within 0.014 %, with code 8 in both. Note that this moved the loop's own mismatch
+samples, so the ``dc_mean_mismatch`` figures of earlier runs are from other samples.
+
+Reordered macro stalled at tt
+-----------------------------
+
+At first ``loop_dc`` reordered the macro in every run. At tt, where no sample is drawn, the reordered
+loop stopped with "timestep too small" at 458.49 us (234.75 T, as a window closed, no node named) and
+ran again from the first clock under gear, while the same circuit in its own order had run through
+(``signoff sim`` at tt on commit c1f9441). The instance order also sets the order of ngspice's matrix,
+and with it where Newton can fail. The macro is now reordered only for a mismatch sample, so the
+nominal and corner loops are the same decks as before.
+
+Trim sweep stalled after its last code
+--------------------------------------
+
+On the circuit of commit c1f9441 the tt sweep of the whole macro in ``loop_dc`` (``signoff sim`` at tt)
+stopped with "timestep too small" at 44.55 us (22.81 T), as a window closed, and ran again at
+3.75 ns, which cost a second sweep. That clock holds no pulse that the sweep reads, because the last
+code's pulse closes by 21.87 T at the slow corner. Every trim sweep now ends at 22 T.
+
+Short widths in the monostable deck's sweep at 5 ns
+---------------------------------------------------
+
+Swept on the monostable deck at a 5 ns longest step, some codes read about 0.6 % (3 ns) short against
+the same sweep at 2 ns and the macro's sweep: codes 14 and 15 at tt, and codes 7, 11, 12, 13 and 15
+at fast, while every other code agreed within 0.05 %. The codes picked were the same. We did not
+find which step makes the error, so ``loop_dc`` sweeps that deck at 2 ns, where all 16 widths agree
+with the strict run's sweep of the macro within 0.006 %. ``pulse``, ``jitter`` and ``model`` still
+sweep at 5 ns and were not rerun here.

@@ -92,7 +92,11 @@ points a clock, and no setting tried so far cuts that by the factor the budget n
 
 A 24-clock run of the whole macro at tt took 167 CPU-seconds on the schematic, 287 with Magic's
 extraction of the monostable and 232 with its fingers merged, on a machine shared with other
-simulations. Every change of simulator setting was checked once against the stricter setting at tt:
+simulations. On commit c1f9441 the same run took 66 CPU-seconds (13360 accepted and 4465 rejected
+time points, 60939 Newton iterations), and the 24-clock rows below compare with it. Because the CPU
+time of a run moves by up to a tenth on a shared machine, those rows give time points and Newton
+iterations, which do not move. Every change of simulator setting was checked once against the
+stricter setting at tt:
 
 | Change | Compared with | Result | Used |
 |---|---|---|---|
@@ -103,7 +107,7 @@ simulations. Every change of simulator setting was checked once against the stri
 | `loop_dc`'s loop at `xtrtol=2` (ngspice sets `trtol` to 1 with XSPICE devices) | gear at `trtol` 1 | sinc2 mean 0.012 % FS, loop width 0.014 %, 13 % less time than trapezoidal at 1 | yes |
 | `loop_dc`'s loop at `xtrtol=2`, again after the OTA1 and bias repairs | gear at `trtol` 1, tt | sinc2 mean 0.40540 against 0.40552 (0.012 % FS), loop width 480.921 against 480.851 ns (0.015 %) | yes |
 | `loop_dc`'s deck with `rshunt=1e12` | the same deck without it (CI of afe447f) and gear at `trtol` 1 | at tt sinc2 mean 0.40540 both, width 480.922 against 480.921 ns; the two samples that stalled in CI ran through, within 0.025 % FS of their gear restarts; no stall in four trial loops nor in the six of the CI of 89b7f19 | yes |
-| `loop_dc`'s trim sweep at `xtrtol=2` | the sweep at `trtol` 1 | all 16 widths within 0.01 ns, the same code, 11 % less time | yes |
+| `loop_dc`'s trim sweep at `xtrtol=2` | the sweep at `trtol` 1 | all 16 widths within 0.01 ns, the same code, 11 % less time | yes, until the sweep of the monostable alone |
 | gear at `xtrtol=2` for the loop's first try | trapezoidal at `xtrtol=2` | one of four loops at tt (nominal and three samples) stalled after about 215 clocks | no |
 | `loop_dc`'s loop at `xtrtol` 3 or 7 | `xtrtol=2` | one pulse in ten to twenty 2.4 % short (trigger latch flips), up to 35 % less time | no |
 | trim sweep at a 10 or 20 ns longest step | 5 ns | widths 0.5 % off at code 15 (10 ns), two short pulses and another code (20 ns) | no |
@@ -112,11 +116,38 @@ simulations. Every change of simulator setting was checked once against the stri
 | `pulse` with trapezoidal integration | gear | one trimmed width 0.23 % off | no |
 | `chgtol` of 1e-13 and 1e-12 | 1e-14 | widths 0.5 % off, or on the 2 ns step grid | no |
 | clock gate in transistors, flops co-simulated | whole sequencer co-simulated | the same time points, 13 % more time | no |
+| `loop_dc`'s trim sweep on the monostable deck at 2 ns, with that deck's instances listed first in the macro under mismatch | the strict run's sweep of the macro (gear at `trtol` 1, 5 ns) at tt; the macro's sweep at `xtrtol=2` at slow, fast and in mismatch samples 1 and 2 | code 7 both at tt, the 16 widths within 0.006 %; codes 2, 14, 8 and 7 both at slow, fast and in samples 1 and 2, widths within 0.008, 0.020, 0.014 and 0.013 %; 38 to 47 CPU-seconds against 75 to 97 | yes |
+| the same sweep without reordering the macro | the macro's sweep, mismatch sample 1 | another sample: widths 0.23 % shorter, code 8 against 7 | no |
+| the macro reordered in every run | its own order, tt | the loop stalled at 234.75 T, where its own order runs through, and ran again under gear (sinc2 mean 0.40674 and width 481.562 ns, as the strict run), 29.4 CPU-minutes in all | no |
+| the monostable deck's sweep at 5 ns | 2 ns, tt and fast | codes 14 and 15 0.6 % short at tt, codes 7, 11, 12, 13 and 15 0.53 to 0.64 % short at fast, the others within 0.05 %, the same codes; 27 against 47 CPU-seconds | no |
+| every trim sweep ending at 22 T | 23 T, monostable deck at tt | the same 16 widths to the last digit, 4 % fewer time points | yes |
+| `loop_dc` with the monostable sweep, ending at 22 T | the strict run at tt | code 7 both, and the loop the same as before the sweep moved: sinc2 mean 0.40686 against 0.40674 (0.012 % FS), loop width 481.633 against 481.562 ns (0.015 %); 12.5 CPU-minutes against 23.3 | yes |
+| `loop_dc`'s loop at a 40 ns longest step | 20 ns, 24 clocks at tt | the same 23 decisions, loop widths 0.008 % shorter; 6 % fewer time points, but only 2.5 % fewer Newton iterations, and 70.5 against 70.7 CPU-seconds in two runs side by side | no |
+| `dac_bridge` edges of 0.2 or 2 ns at the co-simulated sequencer's outputs | 1 ns, 24 clocks at tt | time points within 0.4 %, Newton iterations within 1.4 %, loop widths within 0.002 % | no |
+| trapezoidal damping `xmu=0.3` | 0.5, 24 clocks at tt | loop widths 0.45 % longer, 4 % more Newton iterations | no |
+| `abstol=1e-10` | 1e-12, 24 clocks at tt | loop widths within 0.002 %, 2.8 % fewer Newton iterations | no |
+| `wakeup` at a 10 ns longest step first | 5 ns at tt, slow and fast | no stall; wake-up time within 0.001 us, common modes within 2 uV, first-pulse error 0.59 against 0.58 % at fast; 198, 169 and 148 against 216, 179 and 157 CPU-seconds | yes |
 
 The three loops that stalled in the runs of commit afe447f (two in its CI run, one in the gear trial)
 all stopped at the window's close, 0.747 T into their clock, with Newton failing rather than the
 truncation error naming a node. With the node shunt, none of the six loops of the CI run of 89b7f19
 stalled.
+
+`loop_dc` sweeps its trim code on the monostable deck of `pulse` (`monostable_deck` in
+`benches/common.py`), behind the macro's clock inverters and window buffers. ngspice draws a mismatch
+sample device by device in the order of the expanded netlist, so for a mismatch sample the bench
+writes a copy of `lecmono` into its run folder with that deck's instances first and in its order
+(`MONOSTABLE_PATH`), and the sweep and the loop then draw the same sample. At the corners the macro
+keeps its own order, because a reordered netlist also reorders ngspice's matrix, and at tt the
+reordered loop stalled at a window close that its own order passes. The strict run (`--strict`) sweeps
+the whole macro.
+
+On commit c1f9441 at tt, run by hand on a machine shared with other simulations, the bench took 12.5
+CPU-minutes with a 39-second sweep, mismatch sample 1 took 12.8, and the strict run 23.3. Before
+these changes, `signoff sim` of the bench at tt took 17.9 minutes of wall time, 3.1 of them in the
+macro's sweep, which stalled at 22.81 T and ran again. The loop itself takes about 12 CPU-minutes, and no
+setting in the table shortens it: its time points sit in the three clusters at the clock edges and
+the window's close, where the steps fall to about 10 ps through the switching logic.
 
 ## Drawn blocks
 
