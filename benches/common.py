@@ -13,9 +13,10 @@ PERIOD = 1.0 / 512e3
 QUARTER = PERIOD / 4
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
-# code c is set at the rising edge (TRIM_START + c) T, and its pulse starts half a period later
+# Code c is set at the rising edge (TRIM_START + c) T, and its pulse starts half a period later. The
+# sweep ends at the rising edge after the last code's pulse, which closes by 21.87 T at the slow corner.
 TRIM_START = 6
-TRIM_STOP = (TRIM_START + trim.CODES + 1) * PERIOD
+TRIM_STOP = (TRIM_START + trim.CODES) * PERIOD
 # Longest time step of the width transients. Against 2 ns it moved no width of the code sweep or
 # of the trimmed pulse by more than 0.03 %, and takes a third less time.
 MAX_STEP = "5n"
@@ -52,6 +53,31 @@ def clock_source(node, delay=PERIOD):
     """512 kHz, rising edges at multiples of T from delay on, 2 ns edges, through 1 kOhm."""
     return [f"vclock {node}_source 0 pulse(0 {{vdd}} {delay:.6e} 2n 2n {PERIOD / 2 - 2e-9:.6e} {PERIOD:.6e})",
             f"rclock {node}_source {node} 1k", f"cclock {node} 0 20f"]
+
+
+# The macro's instances that the monostable deck holds, in its order. ngspice draws a mismatch sample
+# device by device in the order of the expanded netlist, so a macro whose instances start with these
+# draws them exactly as the monostable deck does.
+MONOSTABLE_PATH = ["xpdinv", "xbias", "xclk1", "xclk2", "xmono", "xwin1", "xwin2"]
+
+
+def monostable_deck(title, header, netlist):
+    """The monostable alone, with its bias and the macro's clock buffers and window loads."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             "vsupply vdd 0 {vdd}",
+             "vpd pd_source 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0)", "rpd pd_source pd 1k", "cpd pd 0 20f",
+             "xpdinv pdb pd vdd 0 sg13g2_inv_1",
+             "xbias vdd 0 pd pdb nbias pbias ncomp bias_ok bias",
+             *clock_source("clk"),
+             # the macro's gated clock reaches the monostable through two kit inverters
+             "xclk1 clk_b clk vdd 0 sg13g2_inv_2", "xclk2 gclk clk_b vdd 0 sg13g2_inv_4",
+             *trim_sources(["trim0", "trim1", "trim2", "trim3"]),
+             "xmono vdd 0 gclk pd pdb trim0 trim1 trim2 trim3 ncomp pbias window monostable",
+             # next stages, as in the macro: the buffered test output and the DAC's window buffer
+             "xwin1 window_tb window vdd 0 sg13g2_inv_1", "xwin2 winout window_tb vdd 0 sg13g2_inv_4",
+             "xload1 window_b window vdd 0 sg13g2_inv_1",
+             "cwire window 0 20f", "cwinout winout 0 1p", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def trim_code(session, window, folder, max_step=MAX_STEP, retry=True):

@@ -2,8 +2,7 @@
 
 import sys
 
-import pulse
-from common import ROOT, signoff_files, trim, trim_code
+from common import ROOT, monostable_deck, signoff_files, trim, trim_code
 from session import Session, SpiceError
 
 # Longest time steps, tried in turn. At 20 ns against 5 ns the active power moved by 0.3 % and the
@@ -75,7 +74,7 @@ def deck(header, netlist):
 
 def trimmed_code(folder, header, netlist):
     """The production trim on the monostable alone; the corners draw no mismatch, so it is the macro's."""
-    (folder / "trim.cir").write_text(pulse.deck(header, netlist))
+    (folder / "trim.cir").write_text(monostable_deck("power: trim", header, netlist))
     session = Session(folder / "trim.cir", folder / "trim.log")
     try:
         code, _, _ = trim_code(session, "v(winout)", folder)

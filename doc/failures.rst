@@ -440,3 +440,44 @@ With the every-corner power row the ``power`` deck ran at fast for the first tim
 longest step stopped at 19.53 us, on a rising clock edge. The full-scale input overloads the loop
 there, and the stall moves with the time grid. ``power`` is now a command bench that runs the same
 circuit with a ladder of longest steps (20, 15 and 10 ns) and prints the step it used.
+
+Smaller trim deck drew another mismatch sample
+----------------------------------------------
+
+To shorten ``loop_dc`` we swept the trim code of mismatch sample 1 on the monostable deck of
+``pulse`` instead of the whole macro. ngspice draws a mismatch sample device by device in the order
+of the expanded netlist, and in ``lecmono`` the monostable comes after the bias, the integrators and
+the comparator, so the smaller deck gave its devices other values. Its widths came out 0.23 % shorter
+than the macro's, and it picked code 8 against the macro's 7. For a mismatch sample ``loop_dc`` now
+writes its own copy of ``lecmono`` with the monostable deck's instances first, in the same order
+(``MONOSTABLE_PATH`` in ``benches/common.py``). Both decks then draw the same sample: for sample 1 the
+16 widths agreed within 0.014 %, with code 8 in both. Note that this moved the loop's own mismatch
+samples, so the ``dc_mean_mismatch`` figures of earlier runs are from other samples.
+
+Reordered macro stalled at tt
+-----------------------------
+
+At first ``loop_dc`` reordered the macro in every run. At tt, where no sample is drawn, the reordered
+loop stopped with "timestep too small" at 458.49 us (234.75 T, as a window closed, no node named) and
+ran again from the first clock under gear, while the same circuit in its own order had run through
+(``signoff sim`` at tt on commit c1f9441). The instance order also sets the order of ngspice's matrix,
+and with it where Newton can fail. The macro is now reordered only for a mismatch sample, so the
+nominal and corner loops are the same decks as before.
+
+Trim sweep stalled after its last code
+--------------------------------------
+
+On the circuit of commit c1f9441 the tt sweep of the whole macro in ``loop_dc`` (``signoff sim`` at tt)
+stopped with "timestep too small" at 44.55 us (22.81 T), as a window closed, and ran again at
+3.75 ns, which cost a second sweep. That clock holds no pulse that the sweep reads, because the last
+code's pulse closes by 21.87 T at the slow corner. Every trim sweep now ends at 22 T.
+
+Short widths in the monostable deck's sweep at 5 ns
+---------------------------------------------------
+
+Swept on the monostable deck at a 5 ns longest step, some codes read about 0.6 % (3 ns) short against
+the same sweep at 2 ns and the macro's sweep: codes 14 and 15 at tt, and codes 7, 11, 12, 13 and 15
+at fast, while every other code agreed within 0.05 %. The codes picked were the same. We did not
+find which step makes the error, so ``loop_dc`` sweeps that deck at 2 ns, where all 16 widths agree
+with the strict run's sweep of the macro within 0.006 %. ``pulse``, ``jitter`` and ``model`` still
+sweep at 5 ns and were not rerun here.
