@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from common import PERIOD, clock_source, measure, set_code, trim, trim_code, trim_sources
-from session import Session, SpiceError, read_columns
+from session import Session, SpiceError, read_columns, report_cpu
 
 # pulses after pd falls: the threshold filter settles within five periods
 PULSES = 8
@@ -235,4 +235,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    status = main()
+    if status == 0:
+        report_cpu()
+    sys.exit(status)

@@ -10,7 +10,7 @@ import numpy as np
 from common import (MONOSTABLE_PATH, PERIOD, ROOT, clock_source, measure, monostable_deck, set_code, signoff_files,
                     trim_code, trim_sources)
 from model_bench import elements, ota_figures
-from session import Session, SpiceError, environment_corner, read_columns, shorter_step
+from session import Session, SpiceError, environment_corner, read_columns, report_cpu, shorter_step
 
 from model import loop  # noqa: E402
 
@@ -320,5 +320,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_cpu()
     except (SpiceError, ValueError) as error:
         sys.exit(f"loop_dc: {error}")

@@ -11,7 +11,7 @@ import numpy as np
 from common import PERIOD, ROOT, clock_source, measure, set_code, signoff_files, trim_code, trim_sources
 from jitter import (JITTER_STEP, BenchError, capacitance_from_current, common_lines, comparator_noise_and_caps,
                     fixed_code, last_pulse, threshold_crossing)
-from session import Session, SpiceError, environment_corner, read_columns
+from session import Session, SpiceError, environment_corner, read_columns, report_cpu
 
 from model import loop, spectrum  # noqa: E402
 
@@ -303,5 +303,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_cpu()
     except (BenchError, SpiceError, ValueError, OSError) as error:
         sys.exit(f"model: {error}")

@@ -3,7 +3,7 @@
 import sys
 
 from common import ROOT, monostable_deck, signoff_files, trim, trim_code
-from session import Session, SpiceError
+from session import Session, SpiceError, report_cpu
 
 # Longest time steps, tried in turn. At 20 ns against 5 ns the active power moved by 0.3 % and the
 # power-down current by under 0.01 %. At the fast corner the overloaded loop can stall at a clock
@@ -113,5 +113,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_cpu()
     except (SpiceError, ValueError) as error:
         sys.exit(f"power: {error}")

@@ -3,7 +3,7 @@
 import sys
 
 from common import MAX_STEP, PERIOD, QUARTER, measure, monostable_deck, set_code, signoff_files, trim_code
-from session import Session, SpiceError, environment_corner, read_columns
+from session import Session, SpiceError, environment_corner, read_columns, report_cpu
 
 MEASURED = 4
 UNTRIMMED = 8
@@ -55,5 +55,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_cpu()
     except (SpiceError, ValueError) as error:
         sys.exit(f"pulse: {error}")

@@ -93,6 +93,14 @@ class Session:
         self.log.close()
 
 
+def report_cpu():
+    """Print the CPU time of this bench and of the simulators it ran, for the README's allocation."""
+    import resource
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_seconds = {sum(part.ru_utime + part.ru_stime for part in usage):.1f}")
+
+
 def shorter_step(max_step):
     """Three quarters of a longest time step, as ngspice reads it."""
     return f"{_seconds(max_step) * 0.75:.4g}"

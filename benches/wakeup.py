@@ -4,7 +4,7 @@ import math
 import sys
 
 from common import PERIOD, ROOT, signoff_files
-from session import Session, SpiceError
+from session import Session, SpiceError, report_cpu
 
 # Longest time steps, tried in turn. The whole macro can stall with "timestep too small" at an edge
 # that it passes on a slightly different time grid, and a second grid can stall at another edge. At
@@ -115,5 +115,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        report_cpu()
     except (SpiceError, ValueError) as error:
         sys.exit(f"wakeup: {error}")
