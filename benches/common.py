@@ -17,9 +17,9 @@ TRIM_TEMP = 27.0
 # sweep ends at the rising edge after the last code's pulse, which closes by 21.87 T at the slow corner.
 TRIM_START = 6
 TRIM_STOP = (TRIM_START + trim.CODES) * PERIOD
-# Longest time step of the width transients. Against 2 ns it moved no width of the code sweep or
-# of the trimmed pulse by more than 0.03 %, and takes a third less time.
-MAX_STEP = "5n"
+# Longest time step of the width transients. At 5 ns the slower comparator's decision was read up
+# to 0.7 % early at the fast corner, against 2 ns, 0.5 ns in jitter and the loop's own windows.
+MAX_STEP = "2n"
 
 
 def signoff_files():

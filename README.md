@@ -100,7 +100,8 @@ stricter setting at tt:
 
 | Change | Compared with | Result | Used |
 |---|---|---|---|
-| width transients at a 5 ns longest step | 2 ns | widths within 0.03 %, a third less time | yes |
+| width transients at a 5 ns longest step | 2 ns | widths within 0.03 %, a third less time | yes, until the comparator's current was cut |
+| width transients at 2 ns again, with the comparator at 2/3 of a unit | 5 ns, `pulse` at fast | trimmed width at 85 C and 1.32 V 495.40 ns against 491.85 (0.7 %), as `jitter` at 0.5 ns (495.41) and the loop's windows (495.44); the same code; time within the spread of a shared machine | yes |
 | `power` at 20 ns | 5 ns | active power 0.3 %, power-down current 0.01 %, a third less time | yes |
 | `wakeup` at 20 ns | 5 ns | same wake-up time on the schematic, but stalls on the extracted macro | no |
 | `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
