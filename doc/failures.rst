@@ -487,7 +487,7 @@ Width transients read short at 5 ns
 
 With the comparator at 2/3 of a unit, ``pulse`` at the fast corner gave a trimmed width of 491.85 ns
 at 85 C and 1.32 V with a 5 ns longest step, and 495.40 ns with 2 ns, while ``jitter`` at 0.5 ns
-gave 495.41 ns and the loop's own windows 495.44 ns. The slower comparator output crosses mid-rail
-within one 5 ns step and the window closed early on that grid. The width transients (trim sweeps and
+gave 495.41 ns and the loop's own windows 495.44 ns. We did not trace which edge the coarse grid
+moves; it appeared once the comparator's current was cut. The width transients (trim sweeps and
 ``pulse``'s trimmed widths) now take 2 ns, and a pulse run took the same time within the spread of a
 shared machine.
