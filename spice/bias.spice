@@ -20,11 +20,11 @@ xdp vdd pbias cap_cmim w=25.8u l=25.8u
 
 * the monostable comparator's own gate line
 * Its tail wakes with every pulse and kicks its gate, so it hangs on a diode of its own with 3 pF,
-* and the kick never reaches nbias. Two units into a diode of three run the comparator at 2/3 of a
-* unit's current: 48 uA in its tail. The longer delay offsets rppd's drift over temperature, and the
-* power at the fast corner stays under 150 uW.
-xn1 ncomp pbias vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xn2 ncomp ncomp vss vss sg13_lv_nmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+* and the kick never reaches nbias. A copy of the core diode at the core's current gives the same
+* gate voltage. A lower current lengthens the comparator's delay, which the trim range can't absorb
+* at the slow corner.
+xn1 ncomp pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2 ncomp ncomp vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdc ncomp vss cap_cmim w=44.7u l=44.7u
 
 * start-up, st stays high until nbias rises

@@ -61,7 +61,7 @@ xcf1 vdd vth cap_cmim w=63.2u l=63.2u
 xcf2a vth vss cap_cmim w=52.68u l=63.2u
 xcf2b vth vss cap_cmim w=52.68u l=63.2u
 
-* comparator input stage, 24 uA a side
+* comparator input stage, 36 uA a side
 * The stage starves between pulses, while the timing node is low, so its mean current is well
 * below this. The pair sits near weak inversion, where its noise is set by the current alone.
 xm1 c1 ramp tail vss sg13_lv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=248.16u pd=248.16u
@@ -70,9 +70,9 @@ xm2 o1 vth tail vss sg13_lv_nmos w=120u l=0.5u ng=12 as=40.8p ad=40.8p ps=248.16
 * the mirror pole moves well above the comparator's band, so less load noise reaches o1.
 xm3 c1 c1 vdd vdd sg13_lv_pmos w=36u l=1u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u
 xm4 o1 c1 vdd vdd sg13_lv_pmos w=36u l=1u ng=12 as=12.24p ad=12.24p ps=80.16u pd=80.16u
-* tail, 72 units on the comparator's own gate line, which the bias block runs at 2/3 of a unit
+* tail, 72 units on the comparator's own gate line
 xm5 tail nbias vss vss sg13_lv_nmos w=144u l=2u ng=72 as=48.96p ad=48.96p ps=336.96u pd=336.96u
-* About 1.5 pF on o1 sets the comparator's band. The decision takes about 30 ns, which halves the
+* About 1.5 pF on o1 sets the comparator's band. The decision takes about 20 ns, which halves the
 * noise bandwidth. It is a gate capacitor rather than cmim because its corner spread runs against
 * that of the bias resistor, so the delay moves less between corners and the trim range holds.
 xcb vss o1 vss vss sg13_lv_nmos w=20u l=6.5u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u

@@ -46,15 +46,15 @@ xgatetail gatetail nbias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p p
 xcmload1 stage1p cmfb vdd vdd sg13_lv_pmos w=8u l=10u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xcmload2 stage1n cmfb vdd vdd sg13_lv_pmos w=8u l=10u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
-* second stage, 10 units a side
-* It must deliver the DAC pulses, about 4.5 uA a side through C1, and keeps 7 uA a side at slow for it.
-* It was 12 units, which put the macro over 150 uW at the fast corner. L = 0.5u on the driver for a high second pole.
+* second stage, 9 units a side
+* It must deliver the DAC pulses, about 4.5 uA a side through C1 (3.6 uA at slow, where it has 6.4 uA).
+* At 12 units the macro drew over 150 uW at the fast corner. L = 0.5u on the driver for a high second pole.
 * W = 60u keeps the driver's gate-source voltage low, which lifts stage1p and leaves the input cascodes
 * their headroom at 85 C and 1.08 V. A wider driver squeezes the loads at the fast corner.
 xdrive1 outp stage1p vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
 xdrive2 outn stage1n vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=20.4p ad=20.4p ps=124.08u pd=124.08u
-xsink1 outp nbias vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
-xsink2 outn nbias vss vss sg13_lv_nmos w=20u l=2u ng=10 as=6.8p ad=6.8p ps=46.8u pd=46.8u
+xsink1 outp nbias vss vss sg13_lv_nmos w=18u l=2u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u
+xsink2 outn nbias vss vss sg13_lv_nmos w=18u l=2u ng=9 as=6.12p ad=6.12p ps=42.12u pd=42.12u
 
 * Miller compensation, 5.4 pF, 10 kOhm nulling resistor
 xrz1 stage1p zeron1 vss rppd w=0.5u l=19.42u

@@ -1,11 +1,12 @@
 * Second integrator OTA: two-stage Miller, NMOS input, CMFB on the first-stage loads
 .subckt ota2 vdd vss inp inn outp outn vcm nbias pbias pd pdb
 
-* input pair and tail, 7 units with one for the cascode bias
+* input pair and tail, 5 units with one for the cascode bias
+* OTA2's noise and bandwidth have room, so its pair runs at 4 units for the power at the fast corner.
 * L = 2u for the low threshold of long devices, which leaves the tail about 0.25 V at vcm = 0.6 V (ss, 1.08 V, -20 C)
 xin1 drainp inp tail vss sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 xin2 drainn inn tail vss sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
-xtail tail nbias vss vss sg13_lv_nmos w=14u l=2u ng=7 as=4.76p ad=4.76p ps=32.76u pd=32.76u
+xtail tail nbias vss vss sg13_lv_nmos w=10u l=2u ng=5 as=3.4p ad=3.4p ps=23.4u pd=23.4u
 
 * input cascodes
 * NMOS output conductance hardly falls with length here (halo implants), so without them the first
@@ -26,12 +27,12 @@ xcshift cshift tail vss rppd w=0.5u l=295.1u
 xload1 stage1p cmfb vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 xload2 stage1n cmfb vdd vdd sg13_lv_pmos w=6u l=1u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
-* second stage, 4 units a side
+* second stage, 3 units a side, twice the pulse current at slow
 * It must deliver the DAC pulses, about 1 uA a side through C2. L = 0.5u on the driver for a high second pole.
 xdrive1 outp stage1p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xdrive2 outn stage1n vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-xsink1 outp nbias vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-xsink2 outn nbias vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xsink1 outp nbias vss vss sg13_lv_nmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+xsink2 outn nbias vss vss sg13_lv_nmos w=6u l=2u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
 
 * Miller compensation, 1.5 pF, 25 kOhm nulling resistor (about twice 1/gm of the driver)
 xrz1 stage1p zeron1 vss rppd w=0.5u l=48.955u
