@@ -424,13 +424,19 @@ Active power over 150 uW at the fast corner
 
 The bias is a weak-inversion beta multiplier, so its unit current is PTAT over rppd: 1.02 uA at tt,
 0.71 uA at slow and 1.45 uA at fast (``bias_start``). The macro drew 120.8 uA at fast, 159.5 uW,
-where a supply split of the same run gave integrator 1 54.8 uA, integrator 2 23.3 uA, the monostable
-36.1 uA (about 30 uA of it in the comparator's two stages) and the bias 5.2 uA. The comparator's line now runs at 2/3
-of a unit, which cuts its tail to 48 uA with the jitter unchanged (63.4 against 63.2 ps at tt), and
-OTA1's second stage went from 12 to 10 units a side, which still leaves it 7 uA a side at slow for
-the 3.6 uA pulses, with its phase margin at 94 degrees. Together they take about 13 uA off at fast (split run at code 8).
-The comparator's longer delay (33 against 25 ns at tt) falls with temperature as the current rises,
-against rppd's rising RC, so the trimmed width moves less over temperature.
+where a run of the power deck with a supply source for each block (code 8, not kept as a bench) gave
+integrator 1 54.8 uA, integrator 2 23.3 uA, the monostable 36.1 uA (about 30 uA of it in the
+comparator's two stages) and the bias 5.2 uA.
+
+We first ran the comparator's own line at 2/3 of a unit (48 uA in its tail) and OTA1's second stage
+at 10 rather than 12 units a side: 146.97 uW at fast, trimmed, and the jitter unchanged (63.1
+against 63.2 ps at tt). But the comparator's delay grew from 29 to 40 ns at slow, and the
+monostable's own row ``untrimmed_width`` (the width at code 8 within the reach of codes 0 and 15)
+read 22.74 % against at most 21.6 % at slow in the clean-clone CI run of commit edcdf57. The
+comparator is back at one unit, and the current comes out of the OTAs' class-A stages instead:
+OTA1's second stage at 9 units a side (6.4 uA at slow against pulses of 3.6 uA), OTA2's at 3 units a
+side and OTA2's pair at 4 rather than 6 units, whose noise is divided by integrator 1's gain. That
+gives 147.8 uW at fast, trimmed, with OTA2's common-mode margin down from 66 to 61 degrees at fast.
 
 Power bench stalled at the fast corner
 --------------------------------------
@@ -487,7 +493,8 @@ Width transients read short at 5 ns
 
 With the comparator at 2/3 of a unit, ``pulse`` at the fast corner gave a trimmed width of 491.85 ns
 at 85 C and 1.32 V with a 5 ns longest step, and 495.40 ns with 2 ns, while ``jitter`` at 0.5 ns
-gave 495.41 ns and the loop's own windows 495.44 ns. We did not trace which edge the coarse grid
-moves; it appeared once the comparator's current was cut. The width transients (trim sweeps and
+gave 495.41 ns and the loop's own windows 495.44 ns. The monostable deck's sweep had shown the same
+with the comparator at one unit (codes 14 and 15 about 0.6 % short at tt), so earlier width figures
+at 5 ns may be low by as much. We did not trace which edge the coarse grid moves. The width transients (trim sweeps and
 ``pulse``'s trimmed widths) now take 2 ns, and a pulse run took the same time within the spread of a
 shared machine.

@@ -101,7 +101,7 @@ stricter setting at tt:
 | Change | Compared with | Result | Used |
 |---|---|---|---|
 | width transients at a 5 ns longest step | 2 ns | widths within 0.03 %, a third less time | yes, until the comparator's current was cut |
-| width transients at 2 ns again, with the comparator at 2/3 of a unit | 5 ns, `pulse` at fast | trimmed width at 85 C and 1.32 V 495.40 ns against 491.85 (0.7 %), as `jitter` at 0.5 ns (495.41) and the loop's windows (495.44); the same code; time within the spread of a shared machine | yes |
+| width transients at 2 ns again | 5 ns, `pulse` at fast with the comparator at 2/3 of a unit | trimmed width at 85 C and 1.32 V 495.40 ns against 491.85 (0.7 %), as `jitter` at 0.5 ns (495.41) and the loop's windows (495.44); the same code; time within the spread of a shared machine | yes |
 | `power` at 20 ns | 5 ns | active power 0.3 %, power-down current 0.01 %, a third less time | yes |
 | `wakeup` at 20 ns | 5 ns | same wake-up time on the schematic, but stalls on the extracted macro | no |
 | `loop_dc` with trapezoidal integration | gear | sinc2 mean 0.012 % FS, loop width 0.016 %, a quarter less time | yes |
@@ -156,20 +156,22 @@ The bias block is a weak-inversion beta multiplier whose 1 uA unit is PTAT over 
 and 1.45 uA at slow, tt and fast (`bias_start`). Every OTA current is a copy of nbias or pbias, and
 both lines carry 1 pF where they leave the block. The monostable's comparator starves between pulses
 and wakes with every ramp, and its tail's swing once kicked nbias by 26.5 mV peak to peak in every
-clock (`doc/failures.rst`). Its gate line, ncomp, therefore comes from a diode of its own with 3 pF:
-two PMOS units into an NMOS diode of three, so the comparator's 72-unit tail carries 48 uA while it
-is awake. The kick now stays on ncomp, which moves by about 20 mV in each clock, while nbias and pbias
-ripple by a few tenths and a few hundredths of a millivolt (`loop_dc`, rows `nbias_ripple` and
-`pbias_ripple`, at most 2 mV). ncomp settles to 1 % within 5.0 us of pd falling at slow, long before
-the integrators are released (`bias_start`, `comparator_settle_us`). The monostable's layout was not
-redrawn, because its bias pin simply takes ncomp in place of nbias.
+clock (`doc/failures.rst`). Its gate line, ncomp, therefore comes from a diode of its own with 3 pF,
+a copy of the core's unit, so the comparator's 72-unit tail keeps its 72 uA while it is awake and
+its current at the crossing, its delay and its jitter stay as they were. The kick now stays on ncomp,
+while nbias and pbias ripple by a few tenths and a few hundredths of a millivolt (`loop_dc`, rows
+`nbias_ripple` and `pbias_ripple`, at most 2 mV). ncomp settles to 1 % within 5.0 us of pd falling at
+slow, long before the integrators are released (`bias_start`, `comparator_settle_us`). The
+monostable's layout was not redrawn, because its bias pin simply takes ncomp in place of nbias.
 
 The bias current is PTAT, so the fast corner (1.32 V, 85 C) draws the most. Before this change the
 macro drew 159.5 uW there at code 8. A run of the power deck with a supply source for each block
 (once, not kept as a bench) put 54.8 uA in integrator 1, 23.3 uA in integrator 2, 36.1 uA in the
-monostable and 5.2 uA in the bias. The comparator at 2/3 of a unit and OTA1's second stage at 10
-rather than 12 units a side took about 13 uA off. `power` now trims the monostable first, as the
-production test does, and the row `active_power_corners` holds 150 uW at every corner.
+monostable and 5.2 uA in the bias. The OTAs' class-A second stages and OTA2's pair gave up the
+difference: OTA1's sinks went from 12 to 9 units a side, OTA2's from 4 to 3, and OTA2's pair from 6
+to 4 units. A comparator at 2/3 of a unit would have saved as much, but its longer delay left the
+trim range too short at the slow corner. `power` now trims the monostable first, as the production
+test does, and the row `active_power_corners` holds 150 uW at every corner.
 
 ## Drawn blocks
 
