@@ -259,9 +259,10 @@ other blocks are schematic with estimated wire loads.
      - The macro drew 164 uW at fast, and the datasheet gave the tt figure as min, typical and max,
        with no load for the references
      - moderate
-     - The comparator's line runs at 2/3 of a unit (48 uA in its tail) and OTA1's second stage at 10
-       units a side. ``power`` trims the monostable first and then runs the macro at every corner, and
-       prints the current from vrefp, into vrefn and from vcm, on average and during the window
+     - OTA1's second stage runs at 9 units a side, OTA2's at 3 and OTA2's pair at 4 units; the
+       comparator keeps its current, since 2/3 of a unit left the trim range too short at slow.
+       ``power`` trims the monostable first and then runs the macro at every corner, and prints the
+       current from vrefp, into vrefn and from vcm, on average and during the window
      - ``power`` (``active_power_corners``, at most 150 uW), the datasheet's interface section
      - @POWER@
    * - 32
