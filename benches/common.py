@@ -55,12 +55,6 @@ def clock_source(node, delay=PERIOD):
             f"rclock {node}_source {node} 1k", f"cclock {node} 0 20f"]
 
 
-# The macro's instances that the monostable deck holds, in its order. ngspice draws a mismatch sample
-# device by device in the order of the expanded netlist, so a macro whose instances start with these
-# draws them exactly as the monostable deck does.
-MONOSTABLE_PATH = ["xpdinv", "xbias", "xclk1", "xclk2", "xmono", "xwin1", "xwin2"]
-
-
 def monostable_deck(title, header, netlist):
     """The monostable alone, with its bias and the macro's clock buffers and window loads."""
     lines = [f"* {title}", f".include {header}", f".include {netlist}",

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from common import (MONOSTABLE_PATH, PERIOD, ROOT, clock_source, measure, monostable_deck, set_code, signoff_files,
+from common import (PERIOD, ROOT, clock_source, measure, monostable_deck, set_code, signoff_files,
                     trim_code, trim_sources)
 from model_bench import elements, ota_figures
 from session import Session, SpiceError, environment_corner, read_columns, report_cpu, shorter_step
@@ -23,7 +23,7 @@ SOURCE_OHMS = 100
 # agreed within 0.01 % at 2 ns.
 LOOP_STEP = "20n"
 MONOSTABLE_STEP = "2n"
-# the strict run's sweep of the whole macro
+# the macro's own sweep, for a mismatch sample and the strict run
 SWEEP_STEP = "5n"
 PROGRESS_CLOCKS = 16
 # Trapezoidal integration takes about a quarter fewer steps than gear at the logic edges of every
@@ -66,32 +66,9 @@ def sequencer_cosim(folder):
     ])
 
 
-def monostable_first(text):
-    """The macro's netlist with the monostable deck's instances moved to the top of lecmono, in its order."""
-    lines = text.split("\n")
-    start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt lecmono "))
-    end = next(index for index, line in enumerate(lines) if index > start and line.lower().startswith(".ends"))
-    body = lines[start + 1:end]
-    named = {line.split()[0].lower(): line for line in body if line.strip() and line.split()[0].lower().startswith("x")}
-    missing = [name for name in MONOSTABLE_PATH if name not in named]
-    if missing:
-        raise SpiceError(f"lecmono has no instance {', '.join(missing)}, which the trim sweep's deck holds")
-    moved = [named[name] for name in MONOSTABLE_PATH]
-    rest = [line for line in body if line not in moved]
-    note = ["* the trim sweep's instances first, so that both decks draw them alike"]
-    return "\n".join(lines[:start + 1] + note + moved + rest + lines[end:])
-
-
 def deck(folder, header, netlist, clocks, method):
     vin = INPUT_FS * FULL_SCALE
-    # Under mismatch the monostable deck's instances go first, so that the trim sweep draws them as the
-    # loop does. Otherwise the macro keeps its own order, because the order also sets ngspice's matrix
-    # and so where Newton can fail: at tt the reordered loop stalled at a window close that the
-    # original passes.
     macro = ROOT / "spice" / "lecmono.spice"
-    if os.environ.get("SIGNOFF_SEED"):
-        (folder / "lecmono.spice").write_text(monostable_first(macro.read_text()))
-        macro = folder / "lecmono.spice"
     lines = ["* loop_dc", f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice' / 'integrator.spice'}", f".include {macro}",
              sequencer_cosim(folder),
@@ -128,10 +105,12 @@ def monostable_sweep(folder, header, netlist):
     return code
 
 
-def sweep(folder, max_step, name):
+def sweep(folder, max_step, name, trtol=None):
     """The trim code from the sweep of the whole macro at 27 C and 1.2 V, in a new ngspice process."""
     session = Session(folder / "loop.cir", folder / f"{name}.log")
     try:
+        if trtol:
+            session.run(f"set xtrtol={trtol}")
         code, _, _ = trim_code(session, "v(winout)", folder, max_step, retry=False)
     finally:
         session.close()
@@ -229,16 +208,18 @@ def main():
     trtol = None if args.strict else LOOP_TRTOL
     text, vin = deck(folder, header, netlist, args.clocks, first)
     (folder / "loop.cir").write_text(text)
-    # The monostable alone gives the macro's widths in half the time, and the same mismatch sample
-    # (monostable_first). The strict run sweeps the macro itself, in a process of its own because Icarus
-    # can't be restarted by a reset after a run.
-    if not args.strict:
+    # At a corner the monostable alone gives the macro's widths in half the time. A mismatch sample is
+    # drawn device by device in netlist order, so there the macro sweeps itself, in a process of its own
+    # because Icarus can't be restarted by a reset after a run; a macro reordered to draw the monostable
+    # alike stalled at window closes. The strict run sweeps the macro too.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    if not (args.strict or sample):
         print("loop_dc: trim sweep of the monostable at 27 C and 1.2 V", file=sys.stderr, flush=True)
         code = monostable_sweep(folder, header, netlist)
     else:
         print("loop_dc: trim sweep of the macro at 27 C and 1.2 V", file=sys.stderr, flush=True)
         try:
-            code = sweep(folder, SWEEP_STEP, "trim")
+            code = sweep(folder, SWEEP_STEP, "trim", trtol)
         except SpiceError as error:
             if "too small" not in str(error):
                 raise
