@@ -498,3 +498,14 @@ with the comparator at one unit (codes 14 and 15 about 0.6 % short at tt), so ea
 at 5 ns may be low by as much. We did not trace which edge the coarse grid moves. The width transients (trim sweeps and
 ``pulse``'s trimmed widths) now take 2 ns, and a pulse run took the same time within the spread of a
 shared machine.
+
+Reordered macro stalled under mismatch
+--------------------------------------
+
+To let the quick trim sweep of the monostable alone draw the same mismatch sample as the loop,
+``loop_dc`` once wrote the macro with the monostable deck's instances first. On the final circuits,
+in the clean-clone CI run of commit 485b170, all three mismatch-sample loops stalled with "timestep
+too small" at a window close (0.75 T into clocks 182, 201 and 249), and each ran again from its
+first clock under gear, while the three corners' loops in the macro's own order ran through. A
+mismatch sample now sweeps the whole macro in its own process, which costs about a minute more than
+the monostable alone, and no netlist is reordered.
