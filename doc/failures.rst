@@ -504,7 +504,7 @@ Reordered macro stalled under mismatch
 
 To let the quick trim sweep of the monostable alone draw the same mismatch sample as the loop,
 ``loop_dc`` once wrote the macro with the monostable deck's instances first. On the final circuits,
-in the clean-clone CI run of commit 485b170, all three mismatch-sample loops stalled with "timestep
+in a clean-clone CI run of commit 485b170 (stopped once the stalls were seen), all three mismatch-sample loops stalled with "timestep
 too small" at a window close (0.75 T into clocks 182, 201 and 249), and each ran again from its
 first clock under gear, while the three corners' loops in the macro's own order ran through. A
 mismatch sample now sweeps the whole macro in its own process, which costs about a minute more than

@@ -120,7 +120,7 @@ stricter setting at tt:
 | `loop_dc`'s trim sweep on the monostable deck at 2 ns, with that deck's instances listed first in the macro under mismatch | the strict run's sweep of the macro (gear at `trtol` 1, 5 ns) at tt; the macro's sweep at `xtrtol=2` at slow, fast and in mismatch samples 1 and 2 | code 7 both at tt, the 16 widths within 0.006 %; codes 2, 14, 8 and 7 both at slow, fast and in samples 1 and 2, widths within 0.008, 0.020, 0.014 and 0.013 %; 38 to 47 CPU-seconds against 75 to 97 | at the corners; under mismatch until the stalls below |
 | the same sweep without reordering the macro | the macro's sweep, mismatch sample 1 | another sample: widths 0.23 % shorter, code 8 against 7 | no |
 | the macro reordered in every run | its own order, tt | the loop stalled at 234.75 T, where its own order runs through, and ran again under gear (sinc2 mean 0.40674 and width 481.562 ns, as the strict run), 29.4 CPU-minutes in all | no |
-| the macro reordered under mismatch, on the final circuits | its own order | all three sample loops of the clean-clone CI run of 485b170 stalled at a window close (0.75 T into clocks 182, 201 and 249) and ran again under gear, where the corners' loops ran through; the samples sweep the macro again | no |
+| the macro reordered under mismatch, on the final circuits | its own order | all three sample loops of a clean-clone CI run of 485b170, stopped there, stalled at a window close (0.75 T into clocks 182, 201 and 249) and ran again under gear, where the corners' loops ran through; the samples sweep the macro again | no |
 | the monostable deck's sweep at 5 ns | 2 ns, tt and fast | codes 14 and 15 0.6 % short at tt, codes 7, 11, 12, 13 and 15 0.53 to 0.64 % short at fast, the others within 0.05 %, the same codes; 27 against 47 CPU-seconds | no |
 | every trim sweep ending at 22 T | 23 T, monostable deck at tt | the same 16 widths to the last digit, 4 % fewer time points | yes |
 | `loop_dc` with the monostable sweep, ending at 22 T | the strict run at tt | code 7 both, and the loop the same as before the sweep moved: sinc2 mean 0.40686 against 0.40674 (0.012 % FS), loop width 481.633 against 481.562 ns (0.015 %); 12.5 CPU-minutes against 23.3 | yes |
@@ -140,8 +140,8 @@ At the corners `loop_dc` sweeps its trim code on the monostable deck of `pulse` 
 ngspice draws a mismatch sample device by device in the order of the expanded netlist, so a smaller
 deck draws another sample. A mismatch sample therefore sweeps the whole macro in its own process, as
 the strict run (`--strict`) does. For a while the bench wrote a copy of `lecmono` with the monostable
-deck's instances first, so that both decks drew the same sample, but in the clean-clone CI run of
-commit 485b170 all three reordered sample loops stalled at a window close and ran again under gear,
+deck's instances first, so that both decks drew the same sample, but in a clean-clone CI run of
+commit 485b170 (stopped once the stalls were seen) all three reordered sample loops stalled at a window close and ran again under gear,
 while the three corner loops in their own order ran through.
 
 On commit c1f9441 at tt, run by hand on a machine shared with other simulations, the bench took 12.5
