@@ -157,7 +157,7 @@ Power-down
 
 With pd high the bias, both OTAs, the monostable's divider and timing resistor and the comparator are
 off, the sequencer's clock is gated, and the DAC holds its resistors at vcm. The supply current is then
-@PD_TT@ nA at tt, references and vcm included. At fast (85 C) leakage raises it to @PD_FAST@ uA; the
+110 nA at tt, references and vcm included. At fast (85 C) leakage raises it to 2.2 uA; the
 row holds the typical corner only. The integrators' input resistors stay connected, so a
 full-scale input still drives 0.86 uA a side into the macro through Rin1 and Rdac1 to vcm; no row
 limits it, and the source must allow for it. After pd falls, bias_ok rises once the bias start-up has
@@ -168,16 +168,16 @@ Interface requirements
 ----------------------
 
 The chip must give the macro a quiet supply, quiet references and a static trim code. The figures
-below come from @RUN@ unless a line says otherwise.
+below come from the clean-clone CI run of commit 64791e2 unless a line says otherwise.
 
 **Supply.** The monostable's threshold filter is split 3:5 between vdd and vss, so a fast supply step
 moves the threshold by 5/8 of itself at once while the ramp, charged through the timing resistor,
 follows only slowly. A 10 mV step of the supply 100 ns before the crossing lengthens that pulse by
-@STEP_TT@ ns per mV at tt and by @STEP_HOT@ ns per mV at 85 C and 1.08 V (``jitter``,
+0.19 ns per mV at tt and by 0.24 ns per mV at 85 C and 1.08 V (``jitter``,
 ``supply_step_ns_per_mv``). Supply noise above a few hundred kHz, which differs between the start of a
 ramp and its crossing, therefore adds width jitter of that sensitivity times its rms. The width jitter
-is limited to 100 ps and the circuit's own is @JITTER_HOT@ ps at 85 C and 1.08 V, so the supply noise
-above about 300 kHz must stay under @SUPPLY_LIMIT@ mV rms, which leaves the sum in quadrature within
+is limited to 100 ps and the circuit's own is 81.5 ps at 85 C and 1.08 V, so the supply noise
+above about 300 kHz must stay under 0.26 mV rms, which leaves the sum in quadrature within
 100 ps. Slower supply changes are tracked, because the threshold divider and the ramp both scale with
 vdd.
 
@@ -203,7 +203,30 @@ vcm carries almost no net current. From ``power`` with the loop running at full 
      - slow
      - tt
      - fast
-@LOADS@
+   * - From vrefp, average, uA
+     - 1.23
+     - 1.36
+     - 1.51
+   * - From vrefp, during the window, uA
+     - 4.60
+     - 5.05
+     - 5.57
+   * - Into vrefn, average, uA
+     - 1.23
+     - 1.36
+     - 1.53
+   * - Into vrefn, during the window, uA
+     - 4.59
+     - 5.03
+     - 5.53
+   * - From vcm, average, uA
+     - 0.02
+     - 0.02
+     - 0.03
+   * - From vcm, during the window, uA
+     - 0.01
+     - 0.03
+     - 0.06
 
 **Trim code.** The trim bits switch the bottom plates of the timing capacitor's units, so a bit that
 changes while the ramp runs changes that pulse's width. The code must be static while the loop runs, or

@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed three times, each time by reading and arithmetic. The table keeps every
+The plan was reviewed four times, by reading and arithmetic, and the built macro once more with
+whole-macro transients of its own. The table keeps every
 finding: the failing case, how serious it is, the fix (or why there is none), the run that covers it
 and what that run gives now. Cases 1 to 10 come from the review of the first plan, 11 to 20 from the
 review of stage 1 and the plan for stages 2 and 3, 21 to 24 from the cases worked through the
 stage 1 circuits, 25 from the wake-up runs at the crossings, 26 to 29 from the model, the logic
 bench, the second crossings run and the planted faults, and 30 to 41 from the review of the built
-macro and of the plan for the next two stages. Unless a row says otherwise, figures come from the clean-clone CI run of commit 89b7f19, naming the bench and
-the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
+macro and of the plan for the next two stages. Unless a row says otherwise, rows 1 to 29 give figures from the clean-clone CI run of commit 89b7f19
+and rows 30 to 41 from that of commit 64791e2, naming the bench and the corners that produced them; the monostable (with its trim array) and the DAC are extracted, the
 other blocks are schematic with estimated wire loads.
 
 .. list-table::
@@ -109,9 +110,9 @@ other blocks are schematic with estimated wire loads.
        once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 199 CPU-minutes (wall time 29.8 minutes, met) on 8 cores on an idle machine in the run
-       of commit 7d9e0c3, with no loop stalled (34 and 213 in that of 89b7f19) (47 and 237 in that of afe447f, where two loops stalled and
-       restarted); listed as ``ci-time`` in ``signoff/pending``
+     - Not met: 170.0 CPU-minutes (wall time 26.9 minutes, met) on 8 cores on an idle machine in the
+       run of commit 64791e2, where one loop stalled and ran again under gear (199 in that of 7d9e0c3);
+       listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
        against transistors) were never run
@@ -254,7 +255,9 @@ other blocks are schematic with estimated wire loads.
        of pd falling at slow, well before the release at about 11.7 us
      - ``loop_dc`` (``nbias_ripple``, ``pbias_ripple`` and their mismatch rows, at most 2 mV;
        ``x1_cm_ripple_mv`` printed), ``bias_start`` (``comparator_settle_us``), ``wakeup``
-     - @RIPPLE@
+     - nbias 0.24 to 0.30 mV and pbias 0.04 to 0.05 mV at the corners, 0.23 to 0.25 and 0.04 to
+       0.05 mV in three samples; x1's common mode 11 to 22 mV; wake-up 13.00 to 13.15 us; OTA1's pair
+       keeps 0.092 V across it at slow (``ota1``, ``pair_vds_v``), about four thermal voltages
    * - 31
      - The macro drew 164 uW at fast, and the datasheet gave the tt figure as min, typical and max,
        with no load for the references
@@ -264,7 +267,8 @@ other blocks are schematic with estimated wire loads.
        ``power`` trims the monostable first and then runs the macro at every corner, and prints the
        current from vrefp, into vrefn and from vcm, on average and during the window
      - ``power`` (``active_power_corners``, at most 150 uW), the datasheet's interface section
-     - @POWER@
+     - 88.4, 52.8 and 147.8 uW at tt, slow and fast, trimmed; vrefp sources 1.36 uA on average and
+       5.05 uA during the window at tt (datasheet)
    * - 32
      - A fast supply step moves the threshold by 5/8 of itself while the ramp does not, so supply
        noise above a few hundred kHz adds width jitter, and no limit was stated
@@ -273,7 +277,8 @@ other blocks are schematic with estimated wire loads.
        sensitivity. The datasheet gives the supply-noise limit that leaves the width jitter within
        100 ps beside the circuit's own, and the reference-noise limit from what the noise budget leaves
      - ``jitter`` (``supply_step_ns_per_mv``), datasheet
-     - @SUPPLY@
+     - 0.19 ns/mV at tt and up to 0.24 ns/mV at 85 C and 1.08 V; supply noise above about 300 kHz
+       at most 0.26 mV rms, reference noise at most 0.36 uV/rtHz
    * - 33
      - OTA1's bandwidth holds back 1.5 to 1.8 % of each pulse's charge on the summing nodes, which the
        model left out
@@ -283,7 +288,8 @@ other blocks are schematic with estimated wire loads.
        falls by the single pole's fraction. ``loop_dc`` integrates the current through Rdac1 over each
        window and edge to edge and prints both beside the model's
      - ``loop_dc``, ``tests/test_loop.py``, the README's effect table
-     - @CHARGE@
+     - At tt the transistors pass 97.80 % of the ideal charge in the windows and 99.99 % edge to edge,
+       the model 98.39 and 100.01 %; ``model_agreement`` 0.012 to 0.037 % FS
    * - 34
      - After 11 clocks at 1.25 FS and a return to 0.2 FS, x2 stays at the rails for about 8 clocks and
        x1 rings to +0.81 and -0.48 V, still ringing 20 clocks later
@@ -294,9 +300,10 @@ other blocks are schematic with estimated wire loads.
    * - 35
      - CI took 179 CPU-minutes against 150, and drawing the integrators will add to every whole-macro run
      - serious
-     - @CIFIX@
+     - The corners' trim sweep in ``loop_dc`` on the monostable alone, every sweep ending at 22 T,
+       ``wakeup`` at 10 ns first; eleven attempts in the README's settings table
      - ``.ci/run``'s time on an idle machine, the README's allocation
-     - @CI@
+     - Not met: 170.0 CPU-minutes and 26.9 minutes on an idle machine
    * - 36
      - A trim bit changed while the ramp runs moves that pulse, and a clock glitch in the low phase
        cuts a pulse and adds a decision

@@ -38,57 +38,66 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 ## Results
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its minimum, typical
-and maximum over the corners, the production trim and the main curves. The main rows, from the
-clean-clone CI run of commit 89b7f19 (an empty HOME, 8 cores) at the corners tt, slow (ss, wcs
-passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
+and maximum over the corners, the production trim, the interface requirements and the main curves.
+The main rows, from the clean-clone CI run of commit 64791e2 (an empty HOME, 8 cores) at the corners
+tt, slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 
 | Row | Limit | tt | slow | fast | Level |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS tone, 2 kHz band | at least 74 dB | 81.10 | 81.30 | 80.36 | model |
-| Same, 5 mismatch samples at tt | at least 74 dB | 80.58 to 81.51 | | | model |
-| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.54 | 0.67 | 0.13 | transistors |
-| Same, 3 mismatch samples at tt | at most 2 % FS | 0.64, 0.65, 0.22 | | | transistors |
-| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.17 | 0.18 | 0.22 | model |
-| Pulse-width error, trimmed, over supply and temperature | at most 3 % | 1.76 | 1.85 | 1.05 | extracted |
-| Pulse-width jitter (estimate), at 85 C and 1.08 V | at most 100 ps | 82.0 | 83.8 | 79.2 | extracted |
-| Wake-up to a running loop | at most 20 us | 12.77 | 12.88 | 12.74 | transistors |
-| Active power / power-down current | 150 uW / 200 nA | 100.9 uW / 114 nA | | | transistors |
+| SNDR, -6 dBFS tone, 2 kHz band | at least 74 dB | 82.09 | 81.65 | 80.53 | model |
+| Same, 5 mismatch samples at tt | at least 74 dB | 80.85 to 81.67 | | | model |
+| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.69 | 0.81 | 0.03 | transistors |
+| Same, 3 mismatch samples at tt | at most 2 % FS | 0.72, 0.67, 0.63 | | | transistors |
+| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.024 | 0.037 | 0.012 | model |
+| nbias / pbias ripple at the OTAs' gates, loop running | at most 2 mV | 0.24 / 0.04 | 0.28 / 0.05 | 0.30 / 0.04 | transistors |
+| Same, 3 mismatch samples at tt | at most 2 mV | 0.23 to 0.25 / 0.04 to 0.05 | | | transistors |
+| Pulse-width error, trimmed, over supply and temperature | at most 3 % | 1.59 | 1.66 | 0.92 | extracted |
+| Same, 5 mismatch samples at tt | at most 3 % | 0.73 to 2.35 | | | extracted |
+| Pulse-width jitter (estimate), at 85 C and 1.08 V | at most 100 ps | 79.1 | 81.5 | 76.5 | extracted |
+| Wake-up to a running loop | at most 20 us | 13.02 | 13.15 | 13.00 | transistors |
+| Active power | at most 150 uW | 88.4 | 52.8 | 147.8 | transistors |
+| Power-down current, tt | at most 200 nA | 110 | | | transistors |
 
-That run ended SIGNOFF PASS for all four configurations: all 31 rows of `signoff/lecmono.toml` met
-and every planted fault caught. Only `ci-time` stays in `signoff/pending`. The crossings that the three corners leave out ran once more, outside CI,
-on the extracted core after the OTA1 and bias_ok repairs (`make crossings`, `doc/crossings.rst`):
-every row was met at all nine. The closest is the trimmed width at ff MOS with typical passives,
-85 C and 1.32 V, at 2.88 % of 3 %.
+That run ended SIGNOFF PASS for all four configurations: all 36 rows of `signoff/lecmono.toml` met
+and every planted fault caught. Only `ci-time` stays in `signoff/pending`. The crossings that the
+three corners leave out ran again, outside CI, on the final circuits (`make crossings`,
+`doc/crossings.rst`), and every row was met at all nine; @CROSSINGS@
 
 ### Run time
 
-The CI run of commit 89b7f19, on an otherwise idle machine, took 34 minutes of wall time and 213
-CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes on 8 cores. No loop stalled in it.
-The run of commit 7d9e0c3, which only merged a shared noise session of `jitter` and `model` and gave
-the same figures, took 29.8 minutes and 199 CPU-minutes, so the wall time is met and the CPU time is
-not, and `ci-time` stays in `signoff/pending`. In the run of commit afe447f, before the loop's deck had
-its node shunt, two of the six `loop_dc` loops stopped with "timestep too small" as the window closed
-and ran again from their first clock, and that run took 47 minutes and 237 CPU-minutes. The measured
-column sums the wall time of each bench's runs in the run of 89b7f19 (from the times of their files).
-More runs than cores were often under way, so it overstates the CPU time, which only the total gives.
+The clean-clone CI run of commit 64791e2, on an otherwise idle 8-core machine, took 26.9 minutes of
+wall time and 170.0 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes. The wall time is
+met and the CPU time is not, so `ci-time` stays in `signoff/pending`; CI must in no case exceed 200
+CPU-minutes, which a 2-core machine finishes within CI's 120 minutes. One loop in it, mismatch
+sample 3, stalled at a window close 8.75 clocks in and ran again under gear integration, which cost
+it 19.7 CPU-minutes against about 13 for the others. The earlier run of commit edcdf57, with the
+comparator at 2/3 of a unit, took 40.8 minutes and 205.6 CPU-minutes, because its
+slow loop stalled 270 clocks in and ran again from the start.
 
-| Bench or step | Runs | Allocation, CPU-minutes | Measured, minutes |
+Each command bench prints its own CPU time with that of the simulators it ran (`cpu_seconds`), and
+the measured column sums them over the run's bench folders; the deck benches, the drawn blocks'
+configurations, the build and the tests share the rest of the total. The allocation is what the
+budget leaves each bench once the drawn integrators of the next stage are priced in: their
+extraction is sized from the monostable's, which added 39 % to a clock of the whole macro, on the
+three whole-macro benches.
+
+| Bench or step | Runs | Allocation, CPU-minutes | Measured, CPU-minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 72 | 137 |
-| `pulse` | 35 | 20 | 27 |
-| `wakeup` | 3 | 6 | 19 |
-| `model` (block runs, then the loop model) | 8 | 12 | 18 |
-| `jitter` | 6 | 8 | 9 |
-| `power` | 1 | 2 | 5 |
-| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset` | 42 | 4 | 3 |
-| drawn blocks' configurations and the four faults | | 12 | 8 |
-| `logic`, `flow` | 2 | 2 | 1 |
-| build and tests | | 2 | 2 |
-| total | | 140 | 213 (CPU) |
+| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 85.0 |
+| `pulse` | 35 | 20 | 30.9 |
+| `model` (block runs, then the loop model) | 8 | 10 | 16.0 |
+| `jitter` | 6 | 7 | 10.3 |
+| `power` (trim of the monostable, then the macro) | 3 | 5 | 10.0 |
+| `wakeup` | 3 | 4 | 7.3 |
+| the four planted faults | | 5 | 5.5 for the model fault, the rest in the remainder |
+| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 5.0 (remainder) |
+| room for the drawn integrators (39 % on `loop_dc`, `wakeup` and `power`) | | 25 | |
+| total | | 140 | 170.0 |
 
-A `loop_dc` run takes about 23 minutes in CI (5 of them in the trim sweep), so the six loops alone
-need some 137 CPU-minutes. The whole macro evaluates some 226 PSP103 devices at about 900 time
-points a clock, and no setting tried so far cuts that by the factor the budget needs.
+A `loop_dc` run takes about 13 CPU-minutes when it does not stall, almost all of it in the loop's
+272 clocks. The whole macro evaluates some 226 PSP103 devices, and no setting tried so far cuts the
+three clusters of time points at the clock edges and the window's close by the factor the budget
+needs. The attempts are in the table below.
 
 A 24-clock run of the whole macro at tt took 167 CPU-seconds on the schematic, 287 with Magic's
 extraction of the monostable and 232 with its fingers merged, on a machine shared with other
