@@ -370,11 +370,11 @@ start-path gate adds 0.1 to 0.6 ps and all seven 1.0 ps (0.8 to 1.4 ps over the 
 to 70 ps from the comparator and the capacitors (CI run of commit 89b7f19).
 
 With the OTA poles in the model, `signoff sim signoff/lecmono.toml model --corner C --samples 0` with
-the benches and model of commit 5596d79 gave an SNDR of 82.01, 81.47 and 81.14 dB at tt, slow and
-fast. OTA1's gain-bandwidth was 3.37, 2.34 and 4.57 MHz and its summing-node capacitance 3.21, 3.09
-and 3.38 pF there, OTA2's 5.64, 4.23 and 7.09 MHz and 0.20, 0.19 and 0.21 pF. The tt parameters with
-ideal bandwidths give 80.86 dB, within the spread of the noise draws (80.5 to 82.4 dB over seeds 1 to
-5 with the poles).
+the benches and model of commit 5596d79 (OTA2 then with a 6-unit pair) gave an SNDR of 82.01, 81.47
+and 81.14 dB at tt, slow and fast, and the tt parameters with ideal bandwidths 80.86 dB, within the
+spread of the noise draws (80.5 to 82.4 dB over seeds 1 to 5 with the poles). On the final circuits
+the clean-clone CI run of commit 64791e2 gave 82.09, 81.65 and 80.53 dB, with OTA1's gain-bandwidth
+at 3.36 MHz and its summing node at 3.22 pF at tt, and OTA2's at 4.13 MHz and 0.19 pF.
 
 `loop_dc` runs the same model noiseless for its own DC input, decisions and release time, with the width and
 start of that run's own windows, and prints the difference of the two sinc2 means as
@@ -390,18 +390,17 @@ run's release, decision count, sinc2 mean and Rdac1 alone to `model_run.json` in
 `python3 -m model.effects FOLDER` reruns the model from them with one effect at a time moved from its
 nominal to its measured value.
 
-The figures below come from one run, `signoff sim signoff/lecmono.toml loop_dc --corner tt --samples 0`
-with the benches and model of commit 5596d79, on the schematic with the DAC and the monostable as
-extracted. The
-transistor loop's sinc2 mean was 0.40686 and the model's 0.40662 (`model_error_pct` 0.024 % FS), and
-the charges were:
+The figures below come from the tt loop of the clean-clone CI run of commit 64791e2, on the
+schematic with the DAC and the monostable as extracted. The transistor loop's sinc2 mean was 0.40686
+and the model's 0.40662 (`model_error_pct` 0.024 % FS), and the charges were:
 
-| Charge through Rdac1, against the ideal | Transistors | Model |
-|---|---|---|
-| inside the windows | 97.93 % | 98.39 % |
-| edge to edge | 99.995 % | 100.011 % |
+| Charge through Rdac1, against the ideal | Transistors, tt | Model, tt | Transistors, slow and fast | Model, slow and fast |
+|---|---|---|---|---|
+| inside the windows | 97.80 % | 98.39 % | 97.36, 98.06 % | 98.23, 98.49 % |
+| edge to edge | 99.99 % | 100.01 % | 99.90, 100.05 % | 100.02, 100.05 % |
 
-Of the transistors' 2.07 % shortfall in the windows, 1.91 % comes from the summing node and 0.16 %
+The breakdown that follows comes from a run of `loop_dc` at tt with the benches and model of commit
+5596d79, whose loop gave the same sinc2 mean and width. Of the transistors' 2.07 % shortfall in the windows, 1.91 % comes from the summing node and 0.16 %
 from the DAC's switching edges, and edge to edge the two leave 0.005 %. The summing node held 13.9 mV
 on average over a +1 window and 17.2 mV over a -1 window, about 17 % more than the single pole's 11.8
 and 14.9 mV, and it peaked at 18 mV (21 mV at most) some 18 ns after a pulse started, where the pole
@@ -412,7 +411,7 @@ mark of OTA1's second pole and nulling zero, which a single pole can't hold. The
 right on the steady part of the held-back charge and too slow at the pulse's start, and neither
 reaches the mean.
 
-`python3 -m model.effects build/dev_loop/spec/loop_dc/tt` on that run, from the nominal model
+`python3 -m model.effects build/signoff/lecmono/spec/loop_dc/tt` on the CI run of commit 64791e2, from the nominal model
 (0.40015 over the run's 264 decisions, 0.40000 averaged over 8192 clocks):
 
 | Effect | Measured, against nominal | Change over 264 decisions, % FS | Averaged over 8192 clocks, % FS |
@@ -421,8 +420,8 @@ reaches the mean.
 | pulse start (start-path delay) | 980.10 ns, against 976.56 | -0.024 | -0.000 |
 | DAC switch and reference source in Rdac1 | 75.226 kOhm, against 75.000 alone | +0.098 | +0.121 |
 | resistors, caps and references at the corner | Rin1 400.1 kOhm with its source, C1 24.40 pF, Rdac2 288.36 kOhm, C2 13.00 pF | -0.024 | -0.010 |
-| OTA bandwidth and summing-node capacitance | 3.372 and 5.636 MHz, 3.213 and 0.201 pF | -0.012 | -0.000 |
-| OTA DC gain | 82.7 and 70.7 dB | -0.024 | -0.006 |
+| OTA bandwidth and summing-node capacitance | 3.364 and 4.129 MHz, 3.219 and 0.185 pF | -0.012 | -0.000 |
+| OTA DC gain | 82.5 and 71.1 dB | -0.024 | -0.006 |
 | all of them | | +0.647 | +0.658 |
 | transistor loop against the whole model | | +0.024 | |
 
