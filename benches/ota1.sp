@@ -66,6 +66,10 @@ vcaptest cap_test sum_hold dc 0 ac 1
 xsumcap cap_test sum_hold cint1
 
 .options method=gear reltol=1e-4
+* A starting guess for the bias lines only: at ss MOS with bcs passives, 1.08 V and -20 C the first
+* operating point found none from zero, with its lines held by 1e15 H. Their start from zero is
+* bias_start's.
+.nodeset v(nbias)=0.3 v(pbias)=0.7 v(ncomp)=0.3
 .control
 op
 let current_ua = -i(vamp)*1e6

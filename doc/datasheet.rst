@@ -282,6 +282,7 @@ What was not run
   Only the monostable (with its trim array) and the DAC switches are drawn and extracted, and
   extraction is capacitance only.
 - The crossings outside the three corners (ss MOS hot, ff MOS cold, passives against transistors)
-  ran once, outside CI (``doc/crossings.rst``), and every row was met there. The closest is the
-  trimmed width at ff MOS with typical passives, 85 C and 1.32 V, at 2.88 % of 3 %.
+  ran on the final circuits, outside CI (``doc/crossings.rst``), and every row was met there. The
+  closest is OTA2's common-mode phase margin, 57.2 deg of at least 55 at ss MOS with bcs passives,
+  1.08 V and -20 C; the trimmed width is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V).
 - Inputs above about -1.5 dBFS overload the loop in the model; no transistor run covers overload.

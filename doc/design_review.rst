@@ -236,7 +236,7 @@ other blocks are schematic with estimated wire loads.
      - None yet; it is inside 3 %. The margin is set by the code step at that end and rppd's
        coefficient
      - ``doc/crossings.rst`` (``make crossings``)
-     - 2.88 % of 3 %
+     - 2.88 % of 3 % then; 0.22 % there on the final circuits, worst 1.75 % (see 38)
    * - 29
      - A planted fault that stops a simulation is not caught: the Rdac2 slip failed the operating
        point of a deck in the model bench at slow, so ``sndr`` gave no figure there
@@ -324,7 +324,10 @@ other blocks are schematic with estimated wire loads.
      - moderate
      - ``make crossings`` ran again on the final circuits
      - ``doc/crossings.rst``
-     - @CROSS@
+     - Every row met at all nine crossings. Width 0.22 % at ff MOS, typical passives, 85 C, 1.32 V;
+       worst 1.75 % at ss MOS, -20 C, 1.08 V. Closest row OTA2's common-mode phase margin, 57.2 deg
+       of 55 at ss MOS, bcs passives, 1.08 V, -20 C. OTA1's bench needed a starting guess for its
+       operating point there
    * - 39
      - The six ``loop_dc`` runs take about 137 of 150 CPU-minutes, and the drawn integrators may add
        39 % a clock

@@ -509,3 +509,15 @@ too small" at a window close (0.75 T into clocks 182, 201 and 249), and each ran
 first clock under gear, while the three corners' loops in the macro's own order ran through. A
 mismatch sample now sweeps the whole macro in its own process, which costs about a minute more than
 the monostable alone, and no netlist is reordered.
+
+OTA1 bench without an operating point at a crossing
+----------------------------------------------------
+
+``make crossings`` on the final circuits (commit e7ec5ac) gave no OTA1 figures at ss MOS with bcs
+passives, 1.08 V and -20 C: the bench's first ``op`` failed gmin and source stepping and then the
+transient start, with the bias lines at nan, while its ``ac`` right after found a point from there
+(83.9 dB, 88.8 deg). The bias had gained a third line and 5 pF of decoupling, and the bench holds
+its open loops with 1e15 H, so the plain stepping from zero had little to go on. The bench now gives
+the bias lines a starting guess (``.nodeset``, nbias and ncomp 0.3 V, pbias 0.7 V); at that crossing
+its ``op`` converges to the same point, and at tt every figure is the same to the last printed digit.
+The bias's own start from zero is ``bias_start``'s transient, which met its row at that crossing.

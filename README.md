@@ -61,7 +61,11 @@ tt, slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 8
 That run ended SIGNOFF PASS for all four configurations: all 36 rows of `signoff/lecmono.toml` met
 and every planted fault caught. Only `ci-time` stays in `signoff/pending`. The crossings that the
 three corners leave out ran again, outside CI, on the final circuits (`make crossings`,
-`doc/crossings.rst`), and every row was met at all nine; @CROSSINGS@
+`doc/crossings.rst`, run on the working tree of commit e7ec5ac with the OTA1 bench's starting guess),
+and every row was met at all nine. The closest is OTA2's common-mode phase margin, 57.2 deg of at
+least 55 at ss MOS with bcs passives, 1.08 V and -20 C (62.0 deg there before OTA2's currents were
+cut); the trimmed width is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V), and 0.22 % at ff MOS with
+typical passives, 85 C and 1.32 V, the crossing that was closest before at 2.88 %.
 
 ### Run time
 
@@ -441,12 +445,15 @@ that everything that failed is on the pending list, `signoff/pending`.
 The main job, the whole transistor loop at the typical corner, trimmed, with +0.4 FS DC at its input.
 It prints its progress (the trim sweep, then every 16 clocks of 272), and at the end the trim code,
 the peak integrator swings, the sinc2 mean over 256 clocks and the model's, and the charge through
-Rdac1 in the windows and edge to edge beside the model's. It takes about 17 minutes
-on an idle machine and 23 in CI (the tt run of `loop_dc` in the CI run above):
+Rdac1 in the windows and edge to edge beside the model's. It builds the sequencer, the layouts and
+their extractions first. From a fresh clone of commit e7ec5ac with an empty HOME it took 14.2 minutes
+of wall time and 14.1 CPU-minutes, and gave the figures of the CI run above (code 7, sinc2 mean 0.40686,
+0.686 % FS):
 
     python3 -m pip install -r requirements.txt && make loop
 
-The tests of the trim routine and of the measurements:
+The tests of the trim routine and of the measurements (288 passed in 19 seconds from a fresh clone of
+commit e7ec5ac, the sequencer's synthesis included):
 
     python3 -m pip install -r requirements.txt && make test
 
@@ -466,7 +473,7 @@ that starts high, gclk is unknown up to its first falling edge, while every flop
 planted fault `tests/faults/sequencer_release_three.patch` releases on the third counted clock and
 must fail `logic_bench`.
 
-The loop model's sweep, written to `doc/sweep.rst`:
+The loop model's sweep, written to `doc/sweep.rst` (15 seconds from a fresh clone of commit e7ec5ac):
 
     make sweep
 
@@ -483,8 +490,12 @@ configurations and of `make schematic`, with the run that they come from:
 CI (`.ci/run`) builds the sequencer and the layouts, runs the tests and `signoff run` on every
 configuration in `signoff/` side by side, and prints its wall and CPU time. `make layout` draws the
 DAC, the trim array and the monostable into `build/gds/` and writes the monostable's extraction with
-its fingers merged; `make pictures` draws the PNGs in `doc/`. `make crossings` runs each block's
-shortest bench at the crossings and writes `doc/crossings.rst`.
+its fingers merged; `make pictures` draws the PNGs in `doc/` (15 seconds from a fresh clone of
+commit e7ec5ac, the layouts and extractions included). `make flow` runs the sequencer through
+OpenROAD into `build/flow/` (44 seconds from the same fresh clone). `make crossings` runs each block's
+shortest bench at the crossings and writes `doc/crossings.rst`; it builds what it needs. On the
+final circuits it took 45 minutes of wall time and 121 CPU-minutes with its four jobs, beside a
+fresh-clone `make schematic plots` run.
 
 ## Production trim
 
