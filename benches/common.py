@@ -1,5 +1,8 @@
 """Deck pieces and the trim step shared by the command benches."""
 
+import fcntl
+import hashlib
+import json
 import os
 import sys
 from pathlib import Path
@@ -92,6 +95,44 @@ def trim_code(session, window, folder, max_step=MAX_STEP, retry=True):
             table[code] = width
     code, error = trim.pick_code(table, QUARTER)
     return code, error, table
+
+
+def trim_key(deck, header, netlist, window, max_step):
+    """What the sweep at 27 C and 1.2 V depends on: the deck with its includes left out, the model
+    header without its comments and the run's own temperature and supply (the sweep sets both), the cell
+    netlist, the probed node and the longest step."""
+    kept = [line for line in Path(header).read_text().splitlines()
+            if line.strip() and not line.startswith(("*", ".temp ", ".param vdd="))]
+    body = [line for line in deck.splitlines() if not line.startswith(".include ")]
+    digest = hashlib.sha256()
+    for part in ("\n".join(body), "\n".join(kept), Path(netlist).read_text(), window, max_step):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:24]
+
+
+def shared_trim(session, window, folder, key, max_step=MAX_STEP):
+    """trim_code, run once for all the runs of a bench whose sweeps are the same circuit, corner and
+    sample, which then differ only in the supply and temperature they measure at. The first run to
+    take the key's lock sweeps and writes (code, worst error, widths, its run folder) beside the run
+    folders; the others wait for it and read. A run that dies while sweeping leaves no result, and
+    the next one sweeps. The bench's folder is emptied by every sign-off run."""
+    store = Path(folder).parent / "trim_sweeps"
+    store.mkdir(exist_ok=True)
+    result = store / f"{key}.json"
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            try:
+                found = json.loads(result.read_text())
+                return found["code"], found["error"], found["widths"], found["run"]
+            except (ValueError, KeyError, TypeError) as error:
+                raise ValueError(f"unreadable trim sweep {result}: {error}") from None
+        code, error, widths = trim_code(session, window, folder, max_step)
+        partial = store / f"{key}.{os.getpid()}.part"
+        partial.write_text(json.dumps({"code": code, "error": error, "widths": widths, "run": Path(folder).name}))
+        partial.replace(result)
+    return code, error, widths, Path(folder).name
 
 
 def set_code(session, code, vdd, temp):

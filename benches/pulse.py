@@ -2,7 +2,8 @@
 
 import sys
 
-from common import MAX_STEP, PERIOD, QUARTER, measure, monostable_deck, set_code, signoff_files, trim_code
+from common import (MAX_STEP, PERIOD, QUARTER, measure, monostable_deck, set_code, shared_trim, signoff_files,
+                    trim_key)
 from session import Session, SpiceError, environment_corner, read_columns, report_cpu
 
 MEASURED = 4
@@ -32,15 +33,19 @@ def widths_now(session, folder, name, vdd):
 def main():
     folder, header, netlist = signoff_files()
     vdd, temp = environment_corner()
-    (folder / "pulse.cir").write_text(monostable_deck("pulse", header, netlist))
+    deck = monostable_deck("pulse", header, netlist)
+    (folder / "pulse.cir").write_text(deck)
     session = Session(folder / "pulse.cir", folder / "pulse.log")
     try:
-        # the production trim reads the buffered test output
-        code, predicted, widths = trim_code(session, "v(winout)", folder)
+        # The production trim reads the buffered test output. The four supply and temperature cases
+        # of a corner or sample share one sweep at 27 C and 1.2 V.
+        key = trim_key(deck, header, netlist, "v(winout)", MAX_STEP)
+        code, predicted, widths, swept = shared_trim(session, "v(winout)", folder, key)
         set_code(session, code, vdd, temp)
         width, width_out = widths_now(session, folder, "trimmed", vdd)
     finally:
         session.close()
+    print(f"Trim sweep at 27 C and 1.2 V from run {swept}")
     print("Widths at 27 C and 1.2 V by code, ns: " + " ".join(f"{value * 1e9:.1f}" for value in widths))
     print(f"code = {code}")
     print(f"trim_predicted_pct = {predicted * 100:.4f}")

@@ -478,12 +478,17 @@ The loop model's sweep, written to `doc/sweep.rst` (15 seconds from a fresh clon
     make sweep
 
 The datasheet's plots, from the CI run's `build/signoff/lecmono/spec` and the drawn blocks' benches
-run on their schematics (`make schematic`, about 20 CPU-minutes):
+run on their schematics (`make schematic`, about 20 CPU-minutes). Where no sign-off run is there, it
+runs `signoff run signoff/lecmono.toml` first: from a fresh clone of commit e7ec5ac with an empty HOME
+that took 51 minutes of wall time and 239 CPU-minutes in all, beside a `make crossings` run, and ended
+SIGNOFF PASS:
 
     make schematic plots
 
 The datasheet's results table, `doc/results.rst`, from the same spec folders of all four
-configurations and of `make schematic`, with the run that they come from:
+configurations and of `make schematic`, with the run that they come from. It runs the sign-off of any
+configuration whose spec folder is missing; in the same fresh clone, after the command above, it ran
+the three drawn blocks' sign-off (all SIGNOFF PASS) and wrote the table in 44 seconds:
 
     make datasheet RUN="the clean-clone CI run of commit 1234567"
 
