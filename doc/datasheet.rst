@@ -247,8 +247,9 @@ must discard the output after an overload until the loop settles, or the chip mu
 Plots
 -----
 
-Made by ``model/plots.py`` (``make schematic plots``) from the CI run of commit 89b7f19, its schematic rows from ``make schematic``, and the loop model with
-the parameters that the ``model`` bench wrote at tt in that run.
+Made by ``model/plots.py`` (``make schematic plots``) from the clean-clone CI run of commit 7b23e8a, its
+schematic rows from ``make schematic`` in the same clone, and the loop model with the parameters that the
+``model`` bench wrote at tt in that run.
 
 .. image:: spectrum.png
    :alt: Output spectrum of the loop model at -6 dBFS at tt

@@ -521,3 +521,15 @@ its open loops with 1e15 H, so the plain stepping from zero had little to go on.
 the bias lines a starting guess (``.nodeset``, nbias and ncomp 0.3 V, pbias 0.7 V); at that crossing
 its ``op`` converges to the same point, and at tt every figure is the same to the last printed digit.
 The bias's own start from zero is ``bias_start``'s transient, which met its row at that crossing.
+
+CI over 200 CPU-minutes on the same circuits
+--------------------------------------------
+
+The clean-clone CI run of commit 2686cc4, whose circuits and benches were those of 64791e2 but for
+the OTA1 bench's starting guess, took 33.5 minutes and 206.8 CPU-minutes against 26.9 and 170.0 for
+64791e2. Every bench took 15 to 20 % more CPU time (``pulse`` 37.1 against 30.9 minutes, ``model``
+18.8 against 16.0, the five loops that ran through 16 to 17 minutes each against about 13), so the
+machine ran slower that day; mismatch sample 3 of ``loop_dc`` stalled at the same window close as
+before and ran again under gear, 23.8 CPU-minutes, and was the last run to end. The budget had no
+room for a slower machine. ``pulse`` now sweeps the trim once for each corner and sample instead of
+once a run, which halves its time.

@@ -1,6 +1,6 @@
-.. Typed from values.csv of the clean-clone CI run of commit 89b7f19; make datasheet (python3 -m model.datasheet) writes this file from a sign-off run.
+.. Generated from the clean-clone CI run of commit 7b23e8a by: python3 -m model.datasheet build/signoff/lecmono/spec build/signoff/dac/spec build/signoff/trim_array/spec build/signoff/monostable/spec --schematic build/schematic/spec --run 'the clean-clone CI run of commit 7b23e8a' --out doc/results.rst
 
-The table is made from the clean-clone CI run of commit 89b7f19.
+The table is made from the clean-clone CI run of commit 7b23e8a.
 
 .. list-table::
    :header-rows: 1
@@ -18,98 +18,143 @@ The table is made from the clean-clone CI run of commit 89b7f19.
    * - SNDR, -6 dBFS tone, 2 kHz band
      - tt, slow, fast
      - at least 74
-     - 80.36
-     - 81.10
-     - 81.30
+     - 80.53
+     - 82.09
+     - 82.09
      - dB
      - model
      - model
    * - SNDR, -6 dBFS tone, 2 kHz band
      - 5 mismatch samples, tt
      - at least 74
-     - 80.58
+     - 80.85
      -
-     - 81.51
+     - 81.67
      - dB
      - model
      - model
    * - Sinc2 mean error, +0.4 FS DC, trimmed
      - tt, slow, fast
      - at most 2
-     - 0.13
-     - 0.54
-     - 0.67
+     - 0.03
+     - 0.69
+     - 0.81
      - % FS
      - transistors
      - loop_dc
    * - Sinc2 mean error, +0.4 FS DC, trimmed
      - 3 mismatch samples, tt
      - at most 2
-     - 0.22
+     - 0.62
      -
-     - 0.65
+     - 0.72
      - % FS
      - transistors
      - loop_dc
    * - Model against transistors, sinc2 mean
      - tt, slow, fast
      - at most 0.5
-     - 0.17
-     - 0.17
-     - 0.22
+     - 0.01
+     - 0.02
+     - 0.04
      - % FS
      - model and transistors
+     - loop_dc
+   * - nbias ripple at the OTAs' gates
+     - loop running
+     - at most 2
+     - 0.241
+     - 0.241
+     - 0.296
+     - mV
+     - transistors
+     - loop_dc
+   * - nbias ripple at the OTAs' gates
+     - 3 mismatch samples, tt
+     - at most 2
+     - 0.233
+     -
+     - 0.252
+     - mV
+     - transistors
+     - loop_dc
+   * - pbias ripple at the OTAs' gates
+     - loop running
+     - at most 2
+     - 0.041
+     - 0.041
+     - 0.053
+     - mV
+     - transistors
+     - loop_dc
+   * - pbias ripple at the OTAs' gates
+     - 3 mismatch samples, tt
+     - at most 2
+     - 0.035
+     -
+     - 0.047
+     - mV
+     - transistors
+     - loop_dc
+   * - x1 common-mode ripple
+     - loop running
+     - reported
+     - 11.296
+     - 14.406
+     - 22.062
+     - mV
+     - transistors
      - loop_dc
    * - Pulse-width error, trimmed
      - 1.08 to 1.32 V, -20 to 85 C
      - at most 3
-     - 0.04
-     - 1.76
-     - 1.85
+     - 0.18
+     - 1.59
+     - 1.66
      - %
      - extracted
      - pulse
    * - Pulse-width error, trimmed
      - 1.08 to 1.32 V, -20 to 85 C
      - at most 3
-     - 0.04
-     - 1.19
-     - 1.19
+     - 0.03
+     - 1.03
+     - 1.03
      - %
      - schematic
      - pulse
    * - Pulse-width error, trimmed
      - 5 mismatch samples, tt, supply and temperature ends
      - at most 3
-     - 0.70
+     - 0.73
      -
-     - 2.32
+     - 2.35
      - %
      - extracted
      - pulse
    * - Pulse-width error, untrimmed (code 8)
      - 27 C, 1.2 V
      - reported
-     - 1.7
-     - 1.7
-     - 20.7
+     - 1.8
+     - 1.8
+     - 20.9
      - %
      - extracted
      - pulse
    * - Pulse-width error, untrimmed (code 8)
      - 27 C, 1.2 V
      - reported
-     - 0.9
-     - 0.9
-     - 17.8
+     - 0.8
+     - 0.8
+     - 17.9
      - %
      - schematic
      - pulse
    * - Width at window_out against the DAC window
      - trimmed
      - at most 0.3
-     - 0.016
-     - 0.025
+     - 0.010
+     - 0.026
      - 0.035
      - %
      - extracted
@@ -126,108 +171,117 @@ The table is made from the clean-clone CI run of commit 89b7f19.
    * - Pulse-width jitter, rms (estimate)
      - corner supply and temperature
      - at most 100
-     - 60.8
-     - 64.0
-     - 67.4
+     - 59.5
+     - 62.5
+     - 65.7
      - ps
      - extracted
      - jitter
    * - Pulse-width jitter, rms (estimate)
      - corner supply and temperature
      - at most 100
-     - 63.9
-     - 65.2
-     - 68.0
+     - 62.3
+     - 63.0
+     - 65.6
      - ps
      - schematic
      - jitter
    * - Pulse-width jitter, rms (estimate)
      - 85 C, 1.08 V
      - at most 100
-     - 79.2
-     - 82.0
-     - 83.8
+     - 76.5
+     - 79.1
+     - 81.5
      - ps
      - extracted
      - jitter
    * - Pulse-width jitter, rms (estimate)
      - 85 C, 1.08 V
      - at most 100
-     - 81.5
-     - 84.2
-     - 86.8
+     - 79.3
+     - 81.0
+     - 83.5
      - ps
      - schematic
+     - jitter
+   * - Width sensitivity to a supply step
+     - 100 ns before the crossing
+     - reported
+     - 0.1850
+     - 0.1902
+     - 0.1997
+     - ns/mV
+     - extracted
      - jitter
    * - OTA1 DC gain
      - in its integrator
      - at least 60
-     - 74.5
-     - 82.7
-     - 83.8
+     - 72.1
+     - 82.5
+     - 83.6
      - dB
      - schematic
      - ota1
    * - OTA1 phase margin
      - in its integrator
      - at least 55
-     - 99.0
-     - 102.1
-     - 102.1
+     - 91.5
+     - 94.8
+     - 94.8
      - deg
      - schematic
      - ota1
    * - OTA1 common-mode phase margin
      -
      - at least 55
-     - 66.3
-     - 68.8
-     - 71.9
+     - 65.8
+     - 67.8
+     - 70.9
      - deg
      - schematic
      - ota1
    * - OTA1 loop gain above 3 x crossover
      - to 1 GHz
      - at most 0
-     - -5.9
-     - -5.7
-     - -5.7
+     - -7.7
+     - -7.0
+     - -7.0
      - dB
      - schematic
      - ota1
    * - OTA2 DC gain
      - in its integrator
      - at least 60
-     - 68.3
-     - 70.7
-     - 72.2
+     - 68.5
+     - 71.1
+     - 72.9
      - dB
      - schematic
      - ota2
    * - OTA2 phase margin
      - in its integrator
      - at least 55
-     - 105.6
-     - 107.6
-     - 107.6
+     - 92.9
+     - 94.1
+     - 94.1
      - deg
      - schematic
      - ota2
    * - OTA2 common-mode phase margin
      -
      - at least 55
-     - 66.0
-     - 67.8
-     - 68.4
+     - 60.8
+     - 62.6
+     - 63.5
      - deg
      - schematic
      - ota2
    * - OTA2 loop gain above 3 x crossover
      - to 1 GHz
      - at most 0
-     - -5.7
-     - -5.0
-     - -5.0
+     - -8.7
+     - -8.3
+     - -7.8
      - dB
      - schematic
      - ota2
@@ -243,46 +297,109 @@ The table is made from the clean-clone CI run of commit 89b7f19.
    * - OTA1 input offset, 3 sigma
      - 30 samples, tt
      - at most 1.7
+     - -0.31
      -
-     - 0.51
-     -
+     - 0.38
      - mV
      - schematic
      - ota1_offset
    * - Bias start-up to 90 %
      - bias_ok included
      - at most 8
-     - 1.59
-     - 1.67
-     - 1.70
+     - 2.25
+     - 2.44
+     - 2.66
      - us
      - schematic
      - bias_start
    * - Wake-up to a running loop
      - from pd falling
      - at most 20
-     - 12.74
-     - 12.77
-     - 12.88
+     - 13.00
+     - 13.02
+     - 13.15
      - us
      - transistors
      - wakeup
    * - Active power
      - tt, 27 C
      - at most 150
-     - 100.9
-     - 100.9
-     - 100.9
+     -
+     - 88.4
+     -
+     - uW
+     - transistors
+     - power
+   * - Active power
+     - tt, slow, fast
+     - at most 150
+     - 52.8
+     - 88.4
+     - 147.8
      - uW
      - transistors
      - power
    * - Power-down current
      - tt, 27 C, references and vcm included
      - at most 200
-     - 114
-     - 114
-     - 114
+     -
+     - 110
+     -
      - nA
+     - transistors
+     - power
+   * - Current from vrefp, average
+     - loop running
+     - reported
+     - 1.23
+     - 1.36
+     - 1.51
+     - uA
+     - transistors
+     - power
+   * - Current from vrefp, during the window
+     - loop running
+     - reported
+     - 4.60
+     - 5.05
+     - 5.57
+     - uA
+     - transistors
+     - power
+   * - Current into vrefn, average
+     - loop running
+     - reported
+     - 1.23
+     - 1.36
+     - 1.53
+     - uA
+     - transistors
+     - power
+   * - Current into vrefn, during the window
+     - loop running
+     - reported
+     - 4.59
+     - 5.03
+     - 5.53
+     - uA
+     - transistors
+     - power
+   * - Current from vcm, average
+     - loop running
+     - reported
+     - 0.02
+     - 0.02
+     - 0.03
+     - uA
+     - transistors
+     - power
+   * - Current from vcm, during the window
+     - loop running
+     - reported
+     - 0.01
+     - 0.03
+     - 0.06
+     - uA
      - transistors
      - power
    * - DAC vcm switch on-resistance
@@ -306,9 +423,9 @@ The table is made from the clean-clone CI run of commit 89b7f19.
    * - Monostable width error at code 8
      - 27 C, 1.2 V
      - -18.9 to 21.6
-     - -15.6
-     - 1.7
-     - 20.8
+     - -15.5
+     - 1.8
+     - 20.9
      - %
      - extracted
      - monostable

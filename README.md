@@ -39,7 +39,8 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its minimum, typical
 and maximum over the corners, the production trim, the interface requirements and the main curves.
-The main rows, from the clean-clone CI run of commit 64791e2 (an empty HOME, 8 cores) at the corners
+The main rows, from the clean-clone CI run of commit 64791e2 (an empty HOME, 8 cores), which that of
+7b23e8a repeated figure for figure, at the corners
 tt, slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 
 | Row | Limit | tt | slow | fast | Level |
@@ -69,12 +70,17 @@ typical passives, 85 C and 1.32 V, the crossing that was closest before at 2.88 
 
 ### Run time
 
-The clean-clone CI run of commit 64791e2, on an otherwise idle 8-core machine, took 26.9 minutes of
-wall time and 170.0 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes. The wall time is
-met and the CPU time is not, so `ci-time` stays in `signoff/pending`; CI must in no case exceed 200
-CPU-minutes, which a 2-core machine finishes within CI's 120 minutes. One loop in it, mismatch
-sample 3, stalled at a window close 8.75 clocks in and ran again under gear integration, which cost
-it 19.7 CPU-minutes against about 13 for the others. The earlier run of commit edcdf57, with the
+The clean-clone CI run of commit 7b23e8a, on an otherwise idle 8-core machine, took 32.7 minutes of
+wall time and 194.6 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes, and ended
+SIGNOFF PASS on all four configurations with the figures of the run of 64791e2. Neither budget is met,
+so `ci-time` stays in `signoff/pending`; CI must in no case exceed 200 CPU-minutes, which a 2-core
+machine finishes within CI's 120 minutes. The same circuits and benches, before `pulse` shared its
+trim sweeps, took 26.9 minutes and 170.0 CPU-minutes in the run of 64791e2 and 33.5 minutes and
+206.8 CPU-minutes in that of 2686cc4: every bench ran 15 to 20 % slower on the later day (see the
+failure notes). In all three runs mismatch sample 3 of `loop_dc` stalled at the same window close,
+8.75 clocks in, and ran again under gear integration, 24.9 CPU-minutes in the run of 7b23e8a
+against 16.4 to 17.6 for the other five loops; it ends last, and with the planted faults after it
+sets the wall time. The earlier run of commit edcdf57, with the
 comparator at 2/3 of a unit, took 40.8 minutes and 205.6 CPU-minutes, because its
 slow loop stalled 270 clocks in and ran again from the start.
 
@@ -87,18 +93,18 @@ three whole-macro benches.
 
 | Bench or step | Runs | Allocation, CPU-minutes | Measured, CPU-minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 85.0 |
-| `pulse` | 35 | 20 | 30.9 |
-| `model` (block runs, then the loop model) | 8 | 10 | 16.0 |
-| `jitter` | 6 | 7 | 10.3 |
-| `power` (trim of the monostable, then the macro) | 3 | 5 | 10.0 |
-| `wakeup` | 3 | 4 | 7.3 |
-| the four planted faults | | 5 | 5.5 for the model fault, the rest in the remainder |
-| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 5.0 (remainder) |
+| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 109.4 (85.0) |
+| `pulse` (8 trim sweeps, 35 widths) | 35 | 12 | 20.7 (30.9, a sweep in every run) |
+| `model` (block runs, then the loop model) | 8 | 10 | 18.4 (16.0) |
+| `jitter` | 6 | 7 | 12.2 (10.3) |
+| `power` (trim of the monostable, then the macro) | 3 | 5 | 11.6 (10.0) |
+| `wakeup` | 3 | 4 | 9.0 (7.3) |
+| the four planted faults | | 5 | 7.5 for the model fault, the rest in the remainder |
+| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 5.8 (remainder) |
 | room for the drawn integrators (39 % on `loop_dc`, `wakeup` and `power`) | | 25 | |
-| total | | 140 | 170.0 |
+| total | | 132 | 194.6 (170.0) |
 
-A `loop_dc` run takes about 13 CPU-minutes when it does not stall, almost all of it in the loop's
+A `loop_dc` run takes 13 to 18 CPU-minutes when it does not stall, almost all of it in the loop's
 272 clocks. The whole macro evaluates some 226 PSP103 devices, and no setting tried so far cuts the
 three clusters of time points at the clock edges and the window's close by the factor the budget
 needs. The attempts are in the table below.
@@ -142,6 +148,8 @@ stricter setting at tt:
 | trapezoidal damping `xmu=0.3` | 0.5, 24 clocks at tt | loop widths 0.45 % longer, 4 % more Newton iterations | no |
 | `abstol=1e-10` | 1e-12, 24 clocks at tt | loop widths within 0.002 %, 2.8 % fewer Newton iterations | no |
 | `wakeup` at a 10 ns longest step first | 5 ns at tt, slow and fast | no stall; wake-up time within 0.001 us, common modes within 2 uV, first-pulse error 0.59 against 0.58 % at fast; 198, 169 and 148 against 216, 179 and 157 CPU-seconds | yes |
+| `pulse`'s four supply and temperature runs of a corner or mismatch sample sharing one trim sweep at 27 C and 1.2 V | a sweep in every run (CI of 2686cc4) | all 25 runs at tt (the corner and five samples, each at four supply and temperature cases) print the same figures and the same 16 widths to the last digit; 13.1 against 27.0 CPU-minutes | yes |
+| a stalled loop retried first with trapezoidal integration at a 15 ns longest step | gear at 20 ns (mismatch sample 3 of the CI of 2686cc4) | the loop ran through the window close where trapezoidal at 20 ns stalls, with fewer time points than gear (159903 against 242876), but twelve pairs of its time points fell within the 1 ps that `wrdata` prints, and the measurements refuse a time that does not increase | no |
 
 The three loops that stalled in the runs of commit afe447f (two in its CI run, one in the gear trial)
 all stopped at the window's close, 0.747 T into their clock, with Newton failing rather than the
@@ -506,7 +514,11 @@ fresh-clone `make schematic plots` run.
 
 The trim is set at 27 C and 1.2 V from the 16 widths read at `window_out`, by `model/trim.py`; the
 datasheet gives the procedure. The benches `pulse`, `jitter`, `loop_dc` and `model` trim exactly this
-way before they measure.
+way before they measure. `pulse` sweeps once for each corner or mismatch sample: the first of its runs
+there to reach the sweep runs it and leaves the code and the 16 widths beside the run folders, and the
+runs at the other supply and temperature cases read them (`shared_trim` in `benches/common.py`, keyed
+on the deck, the model header without the run's temperature and supply, and the cell netlist). Each
+run prints which run swept.
 
 ## Layout of the project
 
