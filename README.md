@@ -454,8 +454,8 @@ The main job, the whole transistor loop at the typical corner, trimmed, with +0.
 It prints its progress (the trim sweep, then every 16 clocks of 272), and at the end the trim code,
 the peak integrator swings, the sinc2 mean over 256 clocks and the model's, and the charge through
 Rdac1 in the windows and edge to edge beside the model's. It builds the sequencer, the layouts and
-their extractions first. From a fresh clone of commit e7ec5ac with an empty HOME it took 14.2 minutes
-of wall time and 14.1 CPU-minutes, and gave the figures of the CI run above (code 7, sinc2 mean 0.40686,
+their extractions first. From a fresh clone of commit e7ec5ac with an empty HOME, with `make crossings`
+running beside it, it took 14.2 minutes of wall time and 14.1 CPU-minutes, and gave the figures of the CI run above (code 7, sinc2 mean 0.40686,
 0.686 % FS):
 
     python3 -m pip install -r requirements.txt && make loop
