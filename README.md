@@ -72,7 +72,9 @@ typical passives, 85 C and 1.32 V, the crossing that was closest before at 2.88 
 
 The clean-clone CI run of commit 7b23e8a, on an otherwise idle 8-core machine, took 32.7 minutes of
 wall time and 194.6 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes, and ended
-SIGNOFF PASS on all four configurations with the figures of the run of 64791e2. Neither budget is met,
+SIGNOFF PASS on all four configurations with the figures of the run of 64791e2; that of 6b83146,
+which changed only the docs and the pending list, took 32.4 minutes and 189.3 CPU-minutes with the
+same figures. Neither budget is met,
 so `ci-time` stays in `signoff/pending`; CI must in no case exceed 200 CPU-minutes, which a 2-core
 machine finishes within CI's 120 minutes. The same circuits and benches, before `pulse` shared its
 trim sweeps, took 26.9 minutes and 170.0 CPU-minutes in the run of 64791e2 and 33.5 minutes and
