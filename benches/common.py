@@ -111,12 +111,14 @@ def trim_key(deck, header, netlist, window, max_step):
     return digest.hexdigest()[:24]
 
 
-def shared_trim(session, window, folder, key, max_step=MAX_STEP):
+def shared_trim(session, window, folder, deck, header, netlist, max_step=MAX_STEP):
     """trim_code, run once for all the runs of a bench whose sweeps are the same circuit, corner and
-    sample, which then differ only in the supply and temperature they measure at. The first run to
-    take the key's lock sweeps and writes (code, worst error, widths, its run folder) beside the run
-    folders; the others wait for it and read. A run that dies while sweeping leaves no result, and
-    the next one sweeps. The bench's folder is emptied by every sign-off run."""
+    sample, which then differ only in the supply and temperature they measure at. The key is taken
+    from the same window and step that the sweep runs with. The first run to take the key's lock
+    sweeps and writes (code, worst error, widths, its run folder) beside the run folders; the others
+    wait for it and read. A run that dies while sweeping leaves no result, and the next one sweeps.
+    The bench's folder is emptied by every sign-off run."""
+    key = trim_key(deck, header, netlist, window, max_step)
     store = Path(folder).parent / "trim_sweeps"
     store.mkdir(exist_ok=True)
     result = store / f"{key}.json"

@@ -2,8 +2,7 @@
 
 import sys
 
-from common import (MAX_STEP, PERIOD, QUARTER, measure, monostable_deck, set_code, shared_trim, signoff_files,
-                    trim_key)
+from common import MAX_STEP, PERIOD, QUARTER, measure, monostable_deck, set_code, shared_trim, signoff_files
 from session import Session, SpiceError, environment_corner, read_columns, report_cpu
 
 MEASURED = 4
@@ -39,8 +38,7 @@ def main():
     try:
         # The production trim reads the buffered test output. The four supply and temperature cases
         # of a corner or sample share one sweep at 27 C and 1.2 V.
-        key = trim_key(deck, header, netlist, "v(winout)", MAX_STEP)
-        code, predicted, widths, swept = shared_trim(session, "v(winout)", folder, key)
+        code, predicted, widths, swept = shared_trim(session, "v(winout)", folder, deck, header, netlist)
         set_code(session, code, vdd, temp)
         width, width_out = widths_now(session, folder, "trimmed", vdd)
     finally:

@@ -56,27 +56,35 @@ class Sweeps:
         return 7, 0.0123, [480e-9 + code * 1e-9 for code in range(16)]
 
 
+def shared(folder, window="v(winout)", **changes):
+    """shared_trim for a run folder beside the others, with its own header and netlist."""
+    deck, header, cells = files(folder.parent / "inputs" / folder.name, **changes)
+    return common.shared_trim(None, window, folder, deck, header, cells)
+
+
 def test_second_run_reads_the_first_runs_sweep(tmp_path, monkeypatch):
     sweeps = Sweeps()
     monkeypatch.setattr(common, "trim_code", sweeps)
-    first = common.shared_trim(None, "v(winout)", tmp_path / "tt_temp_85_vdd_1.08", "k1")
-    second = common.shared_trim(None, "v(winout)", tmp_path / "tt_temp_-20_vdd_1.32", "k1")
+    first = shared(tmp_path / "tt_temp_85_vdd_1.08", temp=85, vdd=1.08)
+    second = shared(tmp_path / "tt_temp_-20_vdd_1.32", temp=-20, vdd=1.32)
     assert sweeps.count == 1
     assert first == second
     assert second[0] == 7 and second[1] == 0.0123 and second[3] == "tt_temp_85_vdd_1.08"
     assert second[2][15] == pytest.approx(495e-9, abs=1e-18)
-    # another key sweeps again
-    common.shared_trim(None, "v(winout)", tmp_path / "slow", "k2")
+    # another sample sweeps again, and so does another probed node
+    shared(tmp_path / "tt_sample_3", seed=3)
     assert sweeps.count == 2
+    shared(tmp_path / "tt_window", window="v(window)")
+    assert sweeps.count == 3
 
 
 def test_a_failed_sweep_leaves_nothing_behind(tmp_path, monkeypatch):
     monkeypatch.setattr(common, "trim_code", Sweeps(fail=True))
     with pytest.raises(Stalled):
-        common.shared_trim(None, "v(winout)", tmp_path / "a", "k1")
+        shared(tmp_path / "a")
     sweeps = Sweeps()
     monkeypatch.setattr(common, "trim_code", sweeps)
-    assert common.shared_trim(None, "v(winout)", tmp_path / "b", "k1")[3] == "b"
+    assert shared(tmp_path / "b")[3] == "b"
     assert sweeps.count == 1
 
 
@@ -85,6 +93,6 @@ def test_garbled_or_missing_sweep_fails(tmp_path, monkeypatch, text):
     monkeypatch.setattr(common, "trim_code", Sweeps())
     store = tmp_path / "trim_sweeps"
     store.mkdir()
-    (store / "k1.json").write_text(text)
+    (store / f"{key(tmp_path / 'inputs' / 'a')}.json").write_text(text)
     with pytest.raises(ValueError):
-        common.shared_trim(None, "v(winout)", tmp_path / "a", "k1")
+        shared(tmp_path / "a")
