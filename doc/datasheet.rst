@@ -284,7 +284,7 @@ What was not run
   extraction is capacitance only.
 - The crossings outside the three corners (ss MOS hot, ff MOS cold, passives against transistors)
   ran on the final circuits, outside CI (``doc/crossings.rst``), and every row was met there. The
-  closest is OTA2's common-mode phase margin, 57.2 deg of at least 55 at ss MOS with bcs passives,
-  1.08 V and -20 C; the trimmed width is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V).
+  closest is OTA2's common-mode phase margin (schematic), 57.2 deg of at least 55 at ss MOS with bcs passives,
+  1.08 V and -20 C; the trimmed width (extracted monostable) is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V).
 - Inputs above about -1 dBFS overload the loop in the model (``make sweep``); no bench of the project
   runs the transistors in overload, and the recovery above is from the design review's whole-macro run.

@@ -63,9 +63,9 @@ That run ended SIGNOFF PASS for all four configurations: all 36 rows of `signoff
 and every planted fault caught. Only `ci-time` stays in `signoff/pending`. The crossings that the
 three corners leave out ran again, outside CI, on the final circuits (`make crossings`,
 `doc/crossings.rst`, run on the working tree of commit e7ec5ac with the OTA1 bench's starting guess),
-and every row was met at all nine. The closest is OTA2's common-mode phase margin, 57.2 deg of at
+and every row was met at all nine. The closest is OTA2's common-mode phase margin (schematic), 57.2 deg of at
 least 55 at ss MOS with bcs passives, 1.08 V and -20 C (62.0 deg there before OTA2's currents were
-cut); the trimmed width is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V), and 0.22 % at ff MOS with
+cut); the trimmed width (extracted monostable) is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V), and 0.22 % at ff MOS with
 typical passives, 85 C and 1.32 V, the crossing that was closest before at 2.88 %.
 
 ### Run time
