@@ -110,8 +110,8 @@ other blocks are schematic with estimated wire loads.
        once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 194.6 CPU-minutes and 32.7 minutes on 8 cores on an idle machine in the run of
-       commit 7b23e8a (170.0 and 26.9 on the same circuits in that of 64791e2), where one loop stalled
+     - Not met: 183.1 CPU-minutes and 30.5 minutes on 8 cores on an idle machine in the run of
+       commit 6710f1f (170.0 and 26.9 on the same circuits in that of 64791e2), where one loop stalled
        and ran again under gear; listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
@@ -304,7 +304,7 @@ other blocks are schematic with estimated wire loads.
        ``wakeup`` at 10 ns first, ``pulse``'s trim sweeps shared by the runs of a corner or sample;
        thirteen attempts in the README's settings table
      - ``.ci/run``'s time on an idle machine, the README's allocation
-     - Not met: 194.6 CPU-minutes and 32.7 minutes on an idle machine (run of 7b23e8a; 170.0 and 26.9
+     - Not met: 183.1 CPU-minutes and 30.5 minutes on an idle machine (run of 6710f1f; 170.0 and 26.9
        in that of 64791e2 on the same circuits, before the shared sweeps)
    * - 36
      - A trim bit changed while the ramp runs moves that pulse, and a clock glitch in the low phase

@@ -39,8 +39,8 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its minimum, typical
 and maximum over the corners, the production trim, the interface requirements and the main curves.
-The main rows, from the clean-clone CI run of commit 64791e2 (an empty HOME, 8 cores), which that of
-7b23e8a repeated figure for figure, at the corners
+The main rows, from the clean-clone CI run of commit 64791e2 (an empty HOME, 8 cores), which those of
+7b23e8a and 6710f1f repeated figure for figure, at the corners
 tt, slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 
 | Row | Limit | tt | slow | fast | Level |
@@ -70,24 +70,25 @@ typical passives, 85 C and 1.32 V, the crossing that was closest before at 2.88 
 
 ### Run time
 
-The clean-clone CI run of commit 7b23e8a, on an otherwise idle 8-core machine, took 32.7 minutes of
-wall time and 194.6 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes, and ended
-SIGNOFF PASS on all four configurations with the figures of the run of 64791e2; that of 6b83146,
-which changed only the docs and the pending list, took 32.4 minutes and 189.3 CPU-minutes with the
-same figures. Neither budget is met,
+The clean-clone CI run of commit 6710f1f, on an otherwise idle 8-core machine, took 30.5 minutes of
+wall time and 183.1 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes, and ended
+SIGNOFF PASS on all four configurations with the figures of the run of 64791e2. The runs of 7b23e8a
+and 6b83146, on the same circuits and benches, took 32.7 and 32.4 minutes and 194.6 and 189.3
+CPU-minutes, with the same figures. Neither budget is met,
 so `ci-time` stays in `signoff/pending`; CI must in no case exceed 200 CPU-minutes, which a 2-core
 machine finishes within CI's 120 minutes. The same circuits and benches, before `pulse` shared its
 trim sweeps, took 26.9 minutes and 170.0 CPU-minutes in the run of 64791e2 and 33.5 minutes and
 206.8 CPU-minutes in that of 2686cc4: every bench ran 15 to 20 % slower on the later day (see the
 failure notes). In all three runs mismatch sample 3 of `loop_dc` stalled at the same window close,
-8.75 clocks in, and ran again under gear integration, 24.9 CPU-minutes in the run of 7b23e8a
-against 16.4 to 17.6 for the other five loops; it ends last, and with the planted faults after it
+8.75 clocks in, and ran again under gear integration, 23.1 CPU-minutes in the run of 6710f1f
+against 14.9 to 15.9 for the other five loops; it ends last, and with the planted faults after it
 sets the wall time. The earlier run of commit edcdf57, with the
 comparator at 2/3 of a unit, took 40.8 minutes and 205.6 CPU-minutes, because its
 slow loop stalled 270 clocks in and ran again from the start.
 
 Each command bench prints its own CPU time with that of the simulators it ran (`cpu_seconds`), and
-the measured column sums them over the run's bench folders; the deck benches, the drawn blocks'
+the measured column sums them over the bench folders of the run of 6710f1f (in brackets, that of
+64791e2); the deck benches, the drawn blocks'
 configurations, the build and the tests share the rest of the total. The allocation is what the
 budget leaves each bench once the drawn integrators of the next stage are priced in: their
 extraction is sized from the monostable's, which added 39 % to a clock of the whole macro, on the
@@ -95,16 +96,16 @@ three whole-macro benches.
 
 | Bench or step | Runs | Allocation, CPU-minutes | Measured, CPU-minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 109.4 (85.0) |
-| `pulse` (8 trim sweeps, 35 widths) | 35 | 12 | 20.7 (30.9, a sweep in every run) |
-| `model` (block runs, then the loop model) | 8 | 10 | 18.4 (16.0) |
-| `jitter` | 6 | 7 | 12.2 (10.3) |
-| `power` (trim of the monostable, then the macro) | 3 | 5 | 11.6 (10.0) |
-| `wakeup` | 3 | 4 | 9.0 (7.3) |
-| the four planted faults | | 5 | 7.5 for the model fault, the rest in the remainder |
-| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 5.8 (remainder) |
+| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 100.3 (85.0) |
+| `pulse` (8 trim sweeps, 35 widths) | 35 | 12 | 18.2 (30.9, a sweep in every run) |
+| `model` (block runs, then the loop model) | 8 | 10 | 21.2 (16.0) |
+| `jitter` | 6 | 7 | 11.2 (10.3) |
+| `power` (trim of the monostable, then the macro) | 3 | 5 | 12.0 (10.0) |
+| `wakeup` | 3 | 4 | 8.4 (7.3) |
+| the four planted faults | | 5 | 6.1 for the model fault, the rest in the remainder |
+| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 5.7 (remainder) |
 | room for the drawn integrators (39 % on `loop_dc`, `wakeup` and `power`) | | 25 | |
-| total | | 132 | 194.6 (170.0) |
+| total | | 132 | 183.1 (170.0) |
 
 A `loop_dc` run takes 13 to 18 CPU-minutes when it does not stall, almost all of it in the loop's
 272 clocks. The whole macro evaluates some 226 PSP103 devices, and no setting tried so far cuts the
