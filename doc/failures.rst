@@ -253,6 +253,15 @@ trim array's switch sources reaching vss only through the substrate, a ramp drop
 not connect (it now comes from ct2) and shield tracks that shorted the window to vss. Each was
 corrected in the script that draws the block.
 
+TopVia2 outside TopMetal2 in the monostable
+-------------------------------------------
+
+The TopVia2 that lands the trim array's top plate on ct1 sat at the end of a TopMetal2 line that
+stopped at the via's centre, so half of the via lay outside TopMetal2 (TV2.d). The kit's KLayout
+deck, as the sign-off runs it, reported nothing. The landing now has a 2 um TopMetal2 pad centred on
+the via, as the trim array's own TopVia2 has, which leaves 0.55 um of enclosure on every side. In
+Magic's extraction (``make layout``) the ramp's wiring went from 59.28 to 59.23 fF.
+
 Stalls of the extracted macro
 -----------------------------
 

@@ -458,6 +458,7 @@ def build(preset):
     landing = min(ty, y1 + s1 - 3.0)
     square("topvia2", x1 + 3.0, landing, 0.9)
     square("tm1", x1 + 3.0, landing, 2.0)
+    square("tm2", x1 + 3.0, landing, 2.0)
     hline("tm2", tx - 0.5, x1 + 3.0, ty, 2.0)
     vline("tm2", x1 + 3.0, ty, landing, 2.0)
 
