@@ -27,10 +27,12 @@ CAP_HZ = 1e3
 PULSES = 8
 # Start-path stages from the sequencer's clock output to the DAC window: the node forced at its trip
 # point, its output, the output's direction at the pulse start, and the other nodes held meanwhile.
+# Up to the set gate the trigger latch's output is held low, as it is ahead of the pulse: with the
+# clock near its trip point the latch has no single operating point, and .noise can't find one.
 STAGES = [
-    ("clock inverter 1", "clkin", "clkb", 1, {}),
-    ("clock inverter 2", "clkb", "clk", -1, {"clkin": 0}),
-    ("set gate", "clk", "xdut.set", 1, {"clkin": 0, "xdut.clkdb": 0}),
+    ("clock inverter 1", "clkin", "clkb", 1, {"xdut.q": 0}),
+    ("clock inverter 2", "clkb", "clk", -1, {"clkin": 0, "xdut.q": 0}),
+    ("set gate", "clk", "xdut.set", 1, {"clkin": 0, "xdut.clkdb": 0, "xdut.q": 0}),
     ("trigger latch, set side", "xdut.set", "xdut.qn", -1, {"clkin": 0, "xdut.q": 0}),
     ("trigger latch, output", "xdut.qn", "xdut.q", 1, {"clkin": 0, "xdut.comp": 0}),
     ("window buffer 1", "xdut.q", "xdut.winb", -1, {"clkin": 0}),

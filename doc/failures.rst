@@ -262,6 +262,17 @@ deck, as the sign-off runs it, reported nothing. The landing now has a 2 um TopM
 the via, as the trim array's own TopVia2 has, which leaves 0.55 um of enclosure on every side. In
 Magic's extraction (``make layout``) the ramp's wiring went from 59.28 to 59.23 fF.
 
+Start-path stage without an operating point
+-------------------------------------------
+
+With the monostable's TopVia2 repaired, ``model`` stopped in mismatch sample 2 at tt on the first
+clock inverter's ``.noise``, whose operating point failed at the inverter's trip point in every
+method ngspice has. The clock then sits near mid-rail on the monostable's delay chain, set gate and
+trigger latch, and within a millivolt of the trip the DC sweep jumps between two states of the latch
+(the ramp swings by the full supply). The first three stages, up to the set gate, now hold the
+latch's output low, as it is before a pulse. In ``signoff sim`` of ``model`` at tt their figures
+moved by about half a percent at most, and the delay jitter stayed at 0.989 ps.
+
 Stalls of the extracted macro
 -----------------------------
 
