@@ -168,7 +168,7 @@ Interface requirements
 ----------------------
 
 The chip must give the macro a quiet supply, quiet references and a static trim code. The figures
-below come from the clean-clone CI run of commit 64791e2 unless a line says otherwise.
+below come from the clean-clone CI run of commit 50aa8a7 unless a line says otherwise.
 
 **Supply.** The monostable's threshold filter is split 3:5 between vdd and vss, so a fast supply step
 moves the threshold by 5/8 of itself at once while the ramp, charged through the timing resistor,
@@ -206,7 +206,7 @@ vcm carries almost no net current. From ``power`` with the loop running at full 
    * - From vrefp, average, uA
      - 1.23
      - 1.36
-     - 1.51
+     - 1.50
    * - From vrefp, during the window, uA
      - 4.60
      - 5.05
@@ -214,7 +214,7 @@ vcm carries almost no net current. From ``power`` with the loop running at full 
    * - Into vrefn, average, uA
      - 1.23
      - 1.36
-     - 1.53
+     - 1.51
    * - Into vrefn, during the window, uA
      - 4.59
      - 5.03
@@ -247,7 +247,7 @@ must discard the output after an overload until the loop settles, or the chip mu
 Plots
 -----
 
-Made by ``model/plots.py`` (``make schematic plots``) from the clean-clone CI run of commit 7b23e8a, its
+Made by ``model/plots.py`` (``make schematic plots``) from the clean-clone CI run of commit 50aa8a7, its
 schematic rows from ``make schematic`` in the same clone, and the loop model with the parameters that the
 ``model`` bench wrote at tt in that run.
 

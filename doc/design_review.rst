@@ -110,9 +110,9 @@ other blocks are schematic with estimated wire loads.
        once against the stricter setting; the analog configurations run
        beside the macro's. The extracted monostable is simulated with its fingers merged
      - ``.ci/run`` prints its wall and CPU time; allocation in the README
-     - Not met: 183.1 CPU-minutes and 30.5 minutes on 8 cores on an idle machine in the run of
-       commit 6710f1f (170.0 and 26.9 on the same circuits in that of 64791e2), where one loop stalled
-       and ran again under gear; listed as ``ci-time`` in ``signoff/pending``
+     - Not met: 242.9 CPU-minutes and 41.8 minutes on 8 cores on an idle machine in the run of
+       commit 50aa8a7, where two loops stalled and ran again under gear (183.1 and 30.5 in that of
+       6710f1f, with one stall); listed as ``ci-time`` in ``signoff/pending``
    * - 13
      - The crossings that the corners leave out (ss hot, ff cold, fast at low supply, passives
        against transistors) were never run
@@ -304,8 +304,9 @@ other blocks are schematic with estimated wire loads.
        ``wakeup`` at 10 ns first, ``pulse``'s trim sweeps shared by the runs of a corner or sample;
        thirteen attempts in the README's settings table
      - ``.ci/run``'s time on an idle machine, the README's allocation
-     - Not met: 183.1 CPU-minutes and 30.5 minutes on an idle machine (run of 6710f1f; 170.0 and 26.9
-       in that of 64791e2 on the same circuits, before the shared sweeps)
+     - Not met: 242.9 CPU-minutes and 41.8 minutes on an idle machine (run of 50aa8a7, two loops
+       stalled; 183.1 and 30.5 in that of 6710f1f, and 170.0 and 26.9 in that of 64791e2 before the
+       shared sweeps)
    * - 36
      - A trim bit changed while the ramp runs moves that pulse, and a clock glitch in the low phase
        cuts a pulse and adds a decision

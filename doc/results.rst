@@ -1,6 +1,6 @@
-.. Generated from the clean-clone CI run of commit 7b23e8a by: python3 -m model.datasheet build/signoff/lecmono/spec build/signoff/dac/spec build/signoff/trim_array/spec build/signoff/monostable/spec --schematic build/schematic/spec --run 'the clean-clone CI run of commit 7b23e8a' --out doc/results.rst
+.. Generated from the clean-clone CI run of commit 50aa8a7 by: python3 -m model.datasheet build/signoff/lecmono/spec build/signoff/dac/spec build/signoff/trim_array/spec build/signoff/monostable/spec --schematic build/schematic/spec --run 'the clean-clone CI run of commit 50aa8a7' --out doc/results.rst
 
-The table is made from the clean-clone CI run of commit 7b23e8a.
+The table is made from the clean-clone CI run of commit 50aa8a7.
 
 .. list-table::
    :header-rows: 1
@@ -18,26 +18,26 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
    * - SNDR, -6 dBFS tone, 2 kHz band
      - tt, slow, fast
      - at least 74
-     - 80.53
-     - 82.09
-     - 82.09
+     - 80.22
+     - 80.74
+     - 80.74
      - dB
      - model
      - model
    * - SNDR, -6 dBFS tone, 2 kHz band
      - 5 mismatch samples, tt
      - at least 74
-     - 80.85
+     - 80.44
      -
-     - 81.67
+     - 81.83
      - dB
      - model
      - model
    * - Sinc2 mean error, +0.4 FS DC, trimmed
      - tt, slow, fast
      - at most 2
-     - 0.03
-     - 0.69
+     - 0.04
+     - 0.70
      - 0.81
      - % FS
      - transistors
@@ -47,25 +47,25 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - at most 2
      - 0.62
      -
-     - 0.72
+     - 0.73
      - % FS
      - transistors
      - loop_dc
    * - Model against transistors, sinc2 mean
      - tt, slow, fast
      - at most 0.5
-     - 0.01
-     - 0.02
-     - 0.04
+     - 0.00
+     - 0.06
+     - 0.06
      - % FS
      - model and transistors
      - loop_dc
    * - nbias ripple at the OTAs' gates
      - loop running
      - at most 2
-     - 0.241
-     - 0.241
-     - 0.296
+     - 0.240
+     - 0.240
+     - 0.297
      - mV
      - transistors
      - loop_dc
@@ -74,7 +74,7 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - at most 2
      - 0.233
      -
-     - 0.252
+     - 0.251
      - mV
      - transistors
      - loop_dc
@@ -99,9 +99,9 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
    * - x1 common-mode ripple
      - loop running
      - reported
-     - 11.296
-     - 14.406
-     - 22.062
+     - 11.508
+     - 14.321
+     - 22.065
      - mV
      - transistors
      - loop_dc
@@ -154,7 +154,7 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - trimmed
      - at most 0.3
      - 0.010
-     - 0.026
+     - 0.025
      - 0.035
      - %
      - extracted
@@ -209,7 +209,7 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - reported
      - 0.1850
      - 0.1902
-     - 0.1997
+     - 0.1996
      - ns/mV
      - extracted
      - jitter
@@ -335,7 +335,7 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - at most 150
      - 52.8
      - 88.4
-     - 147.8
+     - 147.6
      - uW
      - transistors
      - power
@@ -353,7 +353,7 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - reported
      - 1.23
      - 1.36
-     - 1.51
+     - 1.50
      - uA
      - transistors
      - power
@@ -371,7 +371,7 @@ The table is made from the clean-clone CI run of commit 7b23e8a.
      - reported
      - 1.23
      - 1.36
-     - 1.53
+     - 1.51
      - uA
      - transistors
      - power

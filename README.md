@@ -39,56 +39,58 @@ SystemVerilog sequencer that holds the integrators in reset after power-down.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with its minimum, typical
 and maximum over the corners, the production trim, the interface requirements and the main curves.
-The main rows, from the clean-clone CI run of commit 64791e2 (an empty HOME, 8 cores), which those of
-7b23e8a and 6710f1f repeated figure for figure, at the corners
+The main rows, from the clean-clone CI run of commit 50aa8a7 (an empty HOME, 8 cores), at the corners
 tt, slow (ss, wcs passives, 1.08 V, -20 C) and fast (ff, bcs passives, 1.32 V, 85 C):
 
 | Row | Limit | tt | slow | fast | Level |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS tone, 2 kHz band | at least 74 dB | 82.09 | 81.65 | 80.53 | model |
-| Same, 5 mismatch samples at tt | at least 74 dB | 80.85 to 81.67 | | | model |
-| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.69 | 0.81 | 0.03 | transistors |
-| Same, 3 mismatch samples at tt | at most 2 % FS | 0.72, 0.67, 0.63 | | | transistors |
-| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.024 | 0.037 | 0.012 | model |
+| SNDR, -6 dBFS tone, 2 kHz band | at least 74 dB | 80.74 | 80.32 | 80.22 | model |
+| Same, 5 mismatch samples at tt | at least 74 dB | 80.44 to 81.83 | | | model |
+| Sinc2 mean error at +0.4 FS DC, trimmed | at most 2 % FS | 0.70 | 0.81 | 0.04 | transistors |
+| Same, 3 mismatch samples at tt | at most 2 % FS | 0.73, 0.66, 0.63 | | | transistors |
+| Model against transistors, sinc2 mean | at most 0.5 % FS | 0.061 | 0.024 | 0.000 | model |
 | nbias / pbias ripple at the OTAs' gates, loop running | at most 2 mV | 0.24 / 0.04 | 0.28 / 0.05 | 0.30 / 0.04 | transistors |
 | Same, 3 mismatch samples at tt | at most 2 mV | 0.23 to 0.25 / 0.04 to 0.05 | | | transistors |
 | Pulse-width error, trimmed, over supply and temperature | at most 3 % | 1.59 | 1.66 | 0.92 | extracted |
 | Same, 5 mismatch samples at tt | at most 3 % | 0.73 to 2.35 | | | extracted |
 | Pulse-width jitter (estimate), at 85 C and 1.08 V | at most 100 ps | 79.1 | 81.5 | 76.5 | extracted |
 | Wake-up to a running loop | at most 20 us | 13.02 | 13.15 | 13.00 | transistors |
-| Active power | at most 150 uW | 88.4 | 52.8 | 147.8 | transistors |
+| Active power | at most 150 uW | 88.4 | 52.8 | 147.6 | transistors |
 | Power-down current, tt | at most 200 nA | 110 | | | transistors |
 
 That run ended SIGNOFF PASS for all four configurations: all 36 rows of `signoff/lecmono.toml` met
 and every planted fault caught. Only `ci-time` stays in `signoff/pending`. The crossings that the
 three corners leave out ran again, outside CI, on the final circuits (`make crossings`,
-`doc/crossings.rst`, run on the working tree of commit e7ec5ac with the OTA1 bench's starting guess),
-and every row was met at all nine. The closest is OTA2's common-mode phase margin (schematic), 57.2 deg of at
+`doc/crossings.rst`, run in the clean clone of that CI run after it ended, 24.4 minutes of wall
+time and 82 CPU-minutes), and every row was met at all nine. The closest is OTA2's common-mode phase margin (schematic), 57.2 deg of at
 least 55 at ss MOS with bcs passives, 1.08 V and -20 C (62.0 deg there before OTA2's currents were
 cut); the trimmed width (extracted monostable) is at most 1.75 % of 3 % (ss MOS, -20 C, 1.08 V), and 0.22 % at ff MOS with
 typical passives, 85 C and 1.32 V, the crossing that was closest before at 2.88 %.
 
 ### Run time
 
-The clean-clone CI run of commit 6710f1f, on an otherwise idle 8-core machine, took 30.5 minutes of
-wall time and 183.1 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes, and ended
-SIGNOFF PASS on all four configurations with the figures of the run of 64791e2. The runs of 7b23e8a
-and 6b83146, on the same circuits and benches, took 32.7 and 32.4 minutes and 194.6 and 189.3
-CPU-minutes, with the same figures. Neither budget is met,
-so `ci-time` stays in `signoff/pending`; CI must in no case exceed 200 CPU-minutes, which a 2-core
-machine finishes within CI's 120 minutes. The same circuits and benches, before `pulse` shared its
-trim sweeps, took 26.9 minutes and 170.0 CPU-minutes in the run of 64791e2 and 33.5 minutes and
-206.8 CPU-minutes in that of 2686cc4: every bench ran 15 to 20 % slower on the later day (see the
-failure notes). In all three runs mismatch sample 3 of `loop_dc` stalled at the same window close,
-8.75 clocks in, and ran again under gear integration, 23.1 CPU-minutes in the run of 6710f1f
-against 14.9 to 15.9 for the other five loops; it ends last, and with the planted faults after it
-sets the wall time. The earlier run of commit edcdf57, with the
-comparator at 2/3 of a unit, took 40.8 minutes and 205.6 CPU-minutes, because its
-slow loop stalled 270 clocks in and ran again from the start.
+The clean-clone CI run of commit 50aa8a7, on an otherwise idle 8-core machine, took 41.8 minutes of
+wall time and 242.9 CPU-minutes, against a budget of 30 minutes and 150 CPU-minutes, and ended
+SIGNOFF PASS on all four configurations. Neither budget is met, so `ci-time` stays in
+`signoff/pending`, and the run is also over the 200 CPU-minutes that CI must never exceed, which a
+2-core machine finishes within CI's 120 minutes. Two of its six `loop_dc` loops stalled at a window
+close (fast, 0.75 T into clock 126, and mismatch sample 2, 0.75 T into clock 68) and ran again under
+gear integration, 34.5 and 32.2 CPU-minutes against 18.4 to 20.0 for the other four, and `power`
+ran again with a shorter step at tt and slow. The fast loop ends last, and with the planted faults
+after it sets the wall time. The run of commit 6710f1f, whose monostable extraction had 0.06 fF more
+on the ramp, took 30.5 minutes and 183.1 CPU-minutes: there only mismatch sample 3 stalled (8.75
+clocks in, 23.1 CPU-minutes against 14.9 to 15.9 for the other five loops). A change that small
+moves the stalls to other window closes, so which loops stall is not a property of the bench.
+Most benches also ran more slowly than in the run of 6710f1f: the remainder (schematic benches, the
+drawn blocks' configurations, builds and tests) took 6.6 against 5.7 CPU-minutes, as on the slower
+day of the run of 2686cc4, which took 33.5 minutes and 206.8 CPU-minutes on the
+circuits of 64791e2 (26.9 minutes and 170.0 there; see the failure notes). The earlier run of
+commit edcdf57, with the comparator at 2/3 of a unit, took 40.8 minutes and 205.6 CPU-minutes,
+because its slow loop stalled 270 clocks in and ran again from the start.
 
 Each command bench prints its own CPU time with that of the simulators it ran (`cpu_seconds`), and
-the measured column sums them over the bench folders of the run of 6710f1f (in brackets, that of
-64791e2); the deck benches, the drawn blocks'
+the measured column sums them over the bench folders of the run of 50aa8a7 (in brackets, that of
+6710f1f); the deck benches, the drawn blocks'
 configurations, the build and the tests share the rest of the total. The allocation is what the
 budget leaves each bench once the drawn integrators of the next stage are priced in: their
 extraction is sized from the monostable's, which added 39 % to a clock of the whole macro, on the
@@ -96,18 +98,18 @@ three whole-macro benches.
 
 | Bench or step | Runs | Allocation, CPU-minutes | Measured, CPU-minutes |
 |---|---|---|---|
-| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 100.3 (85.0) |
-| `pulse` (8 trim sweeps, 35 widths) | 35 | 12 | 18.2 (30.9, a sweep in every run) |
-| `model` (block runs, then the loop model) | 8 | 10 | 21.2 (16.0) |
-| `jitter` | 6 | 7 | 11.2 (10.3) |
-| `power` (trim of the monostable, then the macro) | 3 | 5 | 12.0 (10.0) |
-| `wakeup` | 3 | 4 | 8.4 (7.3) |
-| the four planted faults | | 5 | 6.1 for the model fault, the rest in the remainder |
-| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 5.7 (remainder) |
+| `loop_dc` (trim sweep, 272 clocks of the macro, the model) | 6 | 55 | 143.5 (100.3) |
+| `pulse` (8 trim sweeps, 35 widths) | 35 | 12 | 21.1 (18.2) |
+| `model` (block runs, then the loop model) | 8 | 10 | 19.0 (21.2) |
+| `jitter` | 6 | 7 | 13.1 (11.2) |
+| `power` (trim of the monostable, then the macro) | 3 | 5 | 21.0 (12.0) |
+| `wakeup` | 3 | 4 | 12.4 (8.4) |
+| the four planted faults | | 5 | 6.2 (6.1) for the model fault, the rest in the remainder |
+| `ota1`, `ota2`, `int1_noise`, `bias_start`, `ota1_offset`, drawn blocks' configurations, `logic`, `flow`, build and tests | | 9 | 6.6 (5.7), the remainder |
 | room for the drawn integrators (39 % on `loop_dc`, `wakeup` and `power`) | | 25 | |
-| total | | 132 | 183.1 (170.0) |
+| total | | 132 | 242.9 (183.1) |
 
-A `loop_dc` run takes 13 to 18 CPU-minutes when it does not stall, almost all of it in the loop's
+A `loop_dc` run takes 13 to 20 CPU-minutes when it does not stall, almost all of it in the loop's
 272 clocks. The whole macro evaluates some 226 PSP103 devices, and no setting tried so far cuts the
 three clusters of time points at the clock edges and the window's close by the factor the budget
 needs. The attempts are in the table below.
@@ -388,8 +390,11 @@ With the OTA poles in the model, `signoff sim signoff/lecmono.toml model --corne
 the benches and model of commit 5596d79 (OTA2 then with a 6-unit pair) gave an SNDR of 82.01, 81.47
 and 81.14 dB at tt, slow and fast, and the tt parameters with ideal bandwidths 80.86 dB, within the
 spread of the noise draws (80.5 to 82.4 dB over seeds 1 to 5 with the poles). On the final circuits
-the clean-clone CI run of commit 64791e2 gave 82.09, 81.65 and 80.53 dB, with OTA1's gain-bandwidth
-at 3.36 MHz and its summing node at 3.22 pF at tt, and OTA2's at 4.13 MHz and 0.19 pF.
+the clean-clone CI run of commit 50aa8a7 gave 80.74, 80.32 and 80.22 dB, with OTA1's gain-bandwidth
+at 3.36 MHz and its summing node at 3.22 pF at tt, and OTA2's at 4.13 MHz and 0.19 pF. With its seed
+fixed, the figure still moves like a new draw of the noise when any parameter moves, because the
+bitstream changes: at tt a width of 481.648 ns gives 80.74 dB and one of 481.662 ns 82.09 dB
+(`signoff sim` of `model` at tt, on the monostable's extraction of commit 50aa8a7 and of 8159db5).
 
 `loop_dc` runs the same model noiseless for its own DC input, decisions and release time, with the width and
 start of that run's own windows, and prints the difference of the two sinc2 means as
@@ -405,17 +410,18 @@ run's release, decision count, sinc2 mean and Rdac1 alone to `model_run.json` in
 `python3 -m model.effects FOLDER` reruns the model from them with one effect at a time moved from its
 nominal to its measured value.
 
-The figures below come from the tt loop of the clean-clone CI run of commit 64791e2, on the
-schematic with the DAC and the monostable as extracted. The transistor loop's sinc2 mean was 0.40686
-and the model's 0.40662 (`model_error_pct` 0.024 % FS), and the charges were:
+The figures below come from the tt loop of the clean-clone CI run of commit 50aa8a7, on the
+schematic with the DAC and the monostable as extracted. The transistor loop's sinc2 mean was 0.40698
+and the model's 0.40637 (`model_error_pct` 0.061 % FS), and the charges were:
 
 | Charge through Rdac1, against the ideal | Transistors, tt | Model, tt | Transistors, slow and fast | Model, slow and fast |
 |---|---|---|---|---|
-| inside the windows | 97.80 % | 98.39 % | 97.36, 98.06 % | 98.23, 98.49 % |
-| edge to edge | 99.99 % | 100.01 % | 99.90, 100.05 % | 100.02, 100.05 % |
+| inside the windows | 97.80 % | 98.39 % | 97.36, 98.05 % | 98.23, 98.49 % |
+| edge to edge | 99.99 % | 100.01 % | 99.90, 100.00 % | 100.02, 100.05 % |
 
 The breakdown that follows comes from a run of `loop_dc` at tt with the benches and model of commit
-5596d79, whose loop gave the same sinc2 mean and width. Of the transistors' 2.07 % shortfall in the windows, 1.91 % comes from the summing node and 0.16 %
+5596d79, whose loop gave the sinc2 mean and width of the CI run of commit 64791e2 (0.40686 and
+481.63 ns). Of the transistors' 2.07 % shortfall in the windows, 1.91 % comes from the summing node and 0.16 %
 from the DAC's switching edges, and edge to edge the two leave 0.005 %. The summing node held 13.9 mV
 on average over a +1 window and 17.2 mV over a -1 window, about 17 % more than the single pole's 11.8
 and 14.9 mV, and it peaked at 18 mV (21 mV at most) some 18 ns after a pulse started, where the pole
@@ -426,25 +432,26 @@ mark of OTA1's second pole and nulling zero, which a single pole can't hold. The
 right on the steady part of the held-back charge and too slow at the pulse's start, and neither
 reaches the mean.
 
-`python3 -m model.effects build/signoff/lecmono/spec/loop_dc/tt` on the CI run of commit 64791e2, from the nominal model
+`python3 -m model.effects build/signoff/lecmono/spec/loop_dc/tt` on the CI run of commit 50aa8a7, from the nominal model
 (0.40015 over the run's 264 decisions, 0.40000 averaged over 8192 clocks):
 
 | Effect | Measured, against nominal | Change over 264 decisions, % FS | Averaged over 8192 clocks, % FS |
 |---|---|---|---|
-| pulse width | 481.63 ns, against 488.28 | +0.537 | +0.552 |
-| pulse start (start-path delay) | 980.10 ns, against 976.56 | -0.024 | -0.000 |
+| pulse width | 481.62 ns, against 488.28 | +0.537 | +0.553 |
+| pulse start (start-path delay) | 980.12 ns, against 976.56 | -0.024 | -0.000 |
 | DAC switch and reference source in Rdac1 | 75.226 kOhm, against 75.000 alone | +0.098 | +0.121 |
 | resistors, caps and references at the corner | Rin1 400.1 kOhm with its source, C1 24.40 pF, Rdac2 288.36 kOhm, C2 13.00 pF | -0.024 | -0.010 |
 | OTA bandwidth and summing-node capacitance | 3.364 and 4.129 MHz, 3.219 and 0.185 pF | -0.012 | -0.000 |
 | OTA DC gain | 82.5 and 71.1 dB | -0.024 | -0.006 |
-| all of them | | +0.647 | +0.658 |
-| transistor loop against the whole model | | +0.024 | |
+| all of them | | +0.623 | +0.659 |
+| transistor loop against the whole model | | +0.061 | |
 
 The column over the run's decisions moves in steps of 0.012 % FS, the sinc2's 2/128^2, so the
 averaged column shows the lasting part of each effect. The trimmed width, 1.36 % short at tt,
-accounts for most of the transistor loop's 0.69 % FS error against the input, and the DAC switch and
+accounts for most of the transistor loop's 0.70 % FS error against the input, and the DAC switch and
 the reference's 100 Ohm source for 0.12 % more. The OTA poles and the pulse delay change only the
-loop's dynamics and leave the mean. What the model leaves unexplained is one step of the sinc2.
+loop's dynamics and leave the mean. What the model leaves unexplained is five steps of the sinc2 at
+tt, and two and none at slow and fast.
 
 ## Commands
 
@@ -458,8 +465,9 @@ It prints its progress (the trim sweep, then every 16 clocks of 272), and at the
 the peak integrator swings, the sinc2 mean over 256 clocks and the model's, and the charge through
 Rdac1 in the windows and edge to edge beside the model's. It builds the sequencer, the layouts and
 their extractions first. From a fresh clone of commit e7ec5ac with an empty HOME, with `make crossings`
-running beside it, it took 14.2 minutes of wall time and 14.1 CPU-minutes, and gave the figures of the CI run above (code 7, sinc2 mean 0.40686,
-0.686 % FS):
+running beside it, it took 14.2 minutes of wall time and 14.1 CPU-minutes, and gave code 7 and a sinc2
+mean of 0.40686 (0.686 % FS). On the current monostable layout the CI run above gives code 7 and
+0.40698 (0.698 % FS):
 
     python3 -m pip install -r requirements.txt && make loop
 
@@ -510,8 +518,8 @@ its fingers merged; `make pictures` draws the PNGs in `doc/` (15 seconds from a 
 commit e7ec5ac, the layouts and extractions included). `make flow` runs the sequencer through
 OpenROAD into `build/flow/` (44 seconds from the same fresh clone). `make crossings` runs each block's
 shortest bench at the crossings and writes `doc/crossings.rst`; it builds what it needs. On the
-final circuits it took 45 minutes of wall time and 121 CPU-minutes with its four jobs, beside a
-fresh-clone `make schematic plots` run.
+final circuits it took 24.4 minutes of wall time and 82 CPU-minutes with its four jobs, with
+`make schematic` beside it for its first four minutes.
 
 ## Production trim
 
