@@ -553,3 +553,14 @@ machine ran slower that day; mismatch sample 3 of ``loop_dc`` stalled at the sam
 before and ran again under gear, 23.8 CPU-minutes, and was the last run to end. The budget had no
 room for a slower machine. ``pulse`` now sweeps the trim once for each corner and sample instead of
 once a run, which halves its time.
+
+CI over 200 CPU-minutes after the TopVia2 pad
+---------------------------------------------
+
+The clean-clone CI run of commit 50aa8a7 took 41.8 minutes and 242.9 CPU-minutes, over the ceiling
+of 200. With 0.06 fF less on the ramp, two trapezoidal ``loop_dc`` loops (fast and mismatch sample
+2) stalled at a window close instead of one (sample 3), and ran again under gear at 34.5 and 32.2
+CPU-minutes, and ``power`` ran again with a shorter step at tt and slow. The machine was also slower
+than for the run of 6710f1f (the remainder 6.6 against 5.7 CPU-minutes). There is no fix yet, so
+``ci-time`` stays in ``signoff/pending``. Which loops stall follows the smallest netlist change, so
+only a cheaper retry or a cheaper whole-macro transient will bring CI back under the ceiling.
